@@ -22,16 +22,15 @@ module kautrim_ctrl (
     localparam int SETTLE_CLOCKS = 4;
     localparam int HOLD_CLOCKS = 4;
 
-    typedef enum logic [2:0] {
-        SETTLE,
-        GAIN,
-        HOLD,
-        CELL,
-        NORMALISE,
-        FINISHED
-    } state_t;
+    // plain codes rather than an enum, so that a test can force the two unused ones
+    localparam logic [2:0] SETTLE = 3'd0;
+    localparam logic [2:0] GAIN = 3'd1;
+    localparam logic [2:0] HOLD = 3'd2;
+    localparam logic [2:0] CELL = 3'd3;
+    localparam logic [2:0] NORMALISE = 3'd4;
+    localparam logic [2:0] FINISHED = 3'd5;
 
-    state_t      state;
+    logic [2:0]  state;
     logic [1:0]  release_sync;
     logic        active;
     logic [2:0]  count;
@@ -84,11 +83,19 @@ module kautrim_ctrl (
         end
     endfunction
 
+    function automatic logic outside(input logic [3:0] value, input logic [3:0] mean);
+        logic [4:0] raised;
+        raised = 5'(value) + 5'd8;
+        outside = raised < 5'(mean) || raised - 5'(mean) > 5'd15;
+    endfunction
+
     logic [7:0]  sum;
     logic [8:0]  doubled;
     logic [3:0]  mean;
     logic [64:0] normalised;
+    logic        clamped;
 
+    // a clamped cell keeps an untrimmed code, so the word is flagged
     always_comb begin
         sum = 8'd0;
         for (int k = 0; k < 15; k++) begin
@@ -98,8 +105,10 @@ module kautrim_ctrl (
         mean = 4'(doubled / 9'd30);
 
         normalised = word;
+        clamped = 1'b0;
         for (int k = 0; k < 15; k++) begin
             normalised[5 + 4 * k +: 4] = centred(word[5 + 4 * k +: 4], mean);
+            clamped = clamped | outside(word[5 + 4 * k +: 4], mean);
         end
     end
 
@@ -171,10 +180,21 @@ module kautrim_ctrl (
 
                 NORMALISE: begin
                     word <= normalised;
+                    error <= error | clamped;
                     state <= FINISHED;
                 end
 
-                default: ;
+                FINISHED: ;
+
+                // states 6 and 7 are not part of the sequence
+                default: begin
+                    state <= SETTLE;
+                    count <= 3'(SETTLE_CLOCKS - 1);
+                    bit_index <= 3'd4;
+                    cell_index <= 4'd0;
+                    word <= INVERTED;
+                    error <= 1'b0;
+                end
             endcase
         end
     end

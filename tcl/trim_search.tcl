@@ -99,6 +99,14 @@ proc kautrim::trim_search::trim_error {gain codes} {
             return 1
         }
     }
+
+    # a code that normalisation clamps stays untrimmed
+    set shift [shift $codes]
+    foreach code $codes {
+        if {$code - $shift < 0 || $code - $shift > 15} {
+            return 1
+        }
+    }
     return 0
 }
 

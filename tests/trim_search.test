@@ -92,6 +92,12 @@ test trim-error-gain {gain end codes raise the error, cell codes 1 and 14 do not
          [kautrim::trim_search::trim_error 30 [lrepeat 15 1]]
 } -result {1 1 0 0}
 
+test trim-error-clamp {a code that normalisation clamps raises the error, as in the logic} -body {
+    list [kautrim::trim_search::trim_error 16 {5 5 5 5 5 5 5 5 5 5 5 5 5 5 14}] \
+         [kautrim::trim_search::trim_error 16 {1 11 11 11 11 11 11 11 11 11 11 11 11 11 11}] \
+         [kautrim::trim_search::trim_error 16 {5 5 5 5 5 5 5 5 5 5 5 5 5 5 12}]
+} -result {1 1 0}
+
 # word
 
 test encode-blank {mid gain and every cell at 8 give the blank word} -body {
