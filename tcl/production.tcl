@@ -7,7 +7,9 @@ namespace eval kautrim::production {
 proc kautrim::production::run {tester fuse_map} {
     variable clock_limit
 
-    # trim
+    # trim, after two clocks with TRIM low so that the reset has run through its two flops
+    {*}$tester lower_trim
+    {*}$tester clock 2
     {*}$tester raise_trim
     set clocks 0
     set done 0
