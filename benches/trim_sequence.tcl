@@ -5,7 +5,7 @@ foreach library {production dc_bench linearity} {
 
 set folder [kautrim::dcbench::environment SIGNOFF_DIR]
 set supply [kautrim::dcbench::environment SIGNOFF_VDD]
-set settle 2e-6
+set settle 1e-6
 
 # deck of the whole macro, driven by the production procedure through a pipe
 set text "trim sequence on the whole macro\n"
@@ -51,10 +51,11 @@ set handle [open $deck w]
 puts -nonewline $handle $text
 close $handle
 
-# production trim, then the word through the fuse pins in normal mode
-set codes {}
-for {set cell 0} {$cell <= 15} {incr cell} { lappend codes [expr {64 * $cell}] }
-set stop [expr {2.75e-6 + 101e-6 + ([llength $codes] + 2) * $settle}]
+# production trim, then the word through the fuse pins in normal mode, its
+# segments measured with the output held at each end of the compliance range
+set codes [kautrim::linearity::segment_codes]
+set volts_list {0.6 1.2}
+set stop [expr {2.75e-6 + 103e-6 + ([llength $codes] * [llength $volts_list] + 2) * $settle}]
 set tester [kautrim::ngspice_tester::create $deck -stop $stop -supply $supply]
 
 # only the measured nodes are kept: a whole-circuit save grows past 4 GB by DONE
@@ -76,22 +77,38 @@ lassign $result word clocks
 puts "word $word ([kautrim::trim_search::word_hex $word])"
 puts "clocks = $clocks"
 
-set currents {}
-foreach code $codes {
-    for {set bit 0} {$bit < 10} {incr bit} {
-        {*}$tester send "alter vcode$bit dc = [expr {(($code >> $bit) & 1) * $supply}]"
+# the regulator's 2 kOhm gives way to 100 Ohm, so the output sits within a few mV of the source
+set reply [{*}$tester send "alter rload 100"]
+if {[string trim $reply] ne ""} {
+    error "trim_sequence: ngspice refused the load: [string trim $reply]"
+}
+set sets {}
+set spread 0.0
+foreach volts $volts_list {
+    {*}$tester send "alter vload dc = $volts"
+    set currents {}
+    foreach code $codes {
+        for {set bit 0} {$bit < 10} {incr bit} {
+            {*}$tester send "alter vcode$bit dc = [expr {(($code >> $bit) & 1) * $supply}]"
+        }
+        {*}$tester settle $settle
+        lappend currents [expr {-[{*}$tester measure "i(vload)"]}]
     }
-    {*}$tester settle $settle
-    lappend currents [expr {-[{*}$tester measure "i(vload)"]}]
+    set segments [kautrim::linearity::segments $currents]
+    lappend sets $segments
+    set cells [lindex $segments 1]
+    puts "cells through fuse at $volts V [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
+    set spread [expr {max($spread, [kautrim::linearity::cell_spread $cells])}]
 }
 {*}$tester close
 
-set cells {}
-for {set cell 0} {$cell < 15} {incr cell} {
-    lappend cells [expr {[lindex $currents [expr {$cell + 1}]] - [lindex $currents $cell]}]
+set linearity [kautrim::linearity::worst $sets]
+puts [format "cell_spread_lsb = %.4f" $spread]
+puts [format "word_inl_lsb = %.4f" [expr {abs([dict get $linearity inl])}]]
+puts [format "word_dnl_lsb = %.4f" [expr {abs([dict get $linearity dnl])}]]
+if {[dict get $linearity missing]} {
+    puts "missing code after trim"
 }
-puts "cells through fuse [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
-puts [format "cell_spread_lsb = %.4f" [kautrim::linearity::cell_spread $cells]]
 
 # the same sample searched on dc points
 set session [kautrim::dcbench::open_session]

@@ -120,6 +120,38 @@ proc kautrim::linearity::worst {sets} {
     return $result
 }
 
+# the codes that isolate each segment: zero, each binary bit alone, then each
+# thermometer step, whose cells turn on in order
+proc kautrim::linearity::segment_codes {} {
+    set codes {0}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend codes [expr {1 << $bit}]
+    }
+    for {set cell 1} {$cell <= 15} {incr cell} {
+        lappend codes [expr {64 * $cell}]
+    }
+    return $codes
+}
+
+# {zero cells bits} from the currents measured at segment_codes
+proc kautrim::linearity::segments {currents} {
+    set codes [segment_codes]
+    check_numbers segments $currents [llength $codes] "currents at the segment codes"
+
+    set zero [lindex $currents 0]
+    set bits {}
+    foreach current [lrange $currents 1 6] {
+        lappend bits [expr {$current - $zero}]
+    }
+    set cells {}
+    set previous $zero
+    foreach current [lrange $currents 7 end] {
+        lappend cells [expr {$current - $previous}]
+        set previous $current
+    }
+    return [list $zero $cells $bits]
+}
+
 proc kautrim::linearity::cell_spread {cells} {
     variable cell_count
     check_numbers cell_spread $cells $cell_count "cell currents"

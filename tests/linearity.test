@@ -187,4 +187,32 @@ test walk-garbled {a current that is no number fails} -body {
     kautrim::linearity::walk_error {0 64 1023} {0.0 x 1023.0}
 } -returnCodes error -match glob -result {*not a number*}
 
+test segment-codes {zero, six bits alone, then fifteen thermometer steps} -body {
+    set codes [kautrim::linearity::segment_codes]
+    list [llength $codes] [lrange $codes 0 7] [lindex $codes end]
+} -result {22 {0 1 2 4 8 16 32 64} 960}
+
+test segments-known {currents of a known array give back its segments} -body {
+    set zero 0.5
+    set bits {1.0 2.5 4.0 8.0 16.0 32.0}
+    set cells [lrepeat 15 64.0]
+    lset cells 3 66.0
+    lset cells 14 61.0
+    set currents {}
+    set all [kautrim::linearity::code_currents $zero $cells $bits]
+    foreach code [kautrim::linearity::segment_codes] {
+        lappend currents [lindex $all $code]
+    }
+    lassign [kautrim::linearity::segments $currents] found_zero found_cells found_bits
+    list $found_zero [lindex $found_bits 1] [lindex $found_cells 3] [lindex $found_cells 14] [lindex $found_cells 0]
+} -result {0.5 2.5 66.0 61.0 64.0}
+
+test segments-short {a missing code cannot be measured} -body {
+    kautrim::linearity::segments [lrepeat 21 1.0]
+} -returnCodes error -match glob -result {*needs 22 currents*}
+
+test segments-garbled {a garbled current cannot be measured} -body {
+    kautrim::linearity::segments [lreplace [lrepeat 22 1.0] 5 5 nan]
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
