@@ -5,10 +5,13 @@ SIGNOFF ?= signoff
 # every run that holds the array takes 3 to 4.5 GB, so four fit in 24 GB with room to spare
 JOBS ?= 4
 
+# the crossing on which the whole trim sequence is run after the block benches
+CROSSING ?= ss_low_cold
+
 BUILD := build
 RTL := rtl/kautrim_ctrl.sv rtl/kautrim_ctrl_cosim.sv
 
-.PHONY: all rtl netlists test signoff check sequence clean
+.PHONY: all rtl netlists test signoff check sequence crossings clean
 
 all: rtl netlists
 
@@ -41,6 +44,13 @@ check: test signoff
 
 sequence: all
 	$(SIGNOFF) sim signoff/kautrim.toml trim_sequence --corner tt
+
+# outside CI: each block's shortest bench at the crossings, then the whole sequence at one of them
+crossings: all
+	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_cell gain_trim bias_loop comparator compliance settle \
+		-j $(JOBS) --out $(BUILD)/crossings/blocks
+	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_sequence --corner $(CROSSING) --samples 2 \
+		-j 2 --out $(BUILD)/crossings/sequence
 
 clean:
 	rm -rf $(BUILD)
