@@ -44,3 +44,5 @@ sequence: all
 
 clean:
 	rm -rf $(BUILD)
+
+include layout/layout.mk

@@ -8,7 +8,7 @@ Unit array
 
 ``kautrim_array`` holds 1,023 units, each two series nfet_01v8 of w=0.7 l=16.8, because no model bin is longer than 20.2 um. Every device is its own instance, so each draws its own mismatch sample. The unit runs at about 0.24 V overdrive and 125 nA at 27 C. The kit's mismatch model gives a unit sigma of about 0.8 %.
 
-MSB cell k joins 63 units on ``s_k``, the source of its cascode. Its 64th unit has its own drain ``u_k`` and reaches the cell through the cell's trim. Binary bit j joins 2^j units under its own cascode. Each cascode has one 1.68/4 um finger per unit of current, so every cascode source, and with it every unit drain, sits at the same voltage. The netlist is written by ``tcl/gen_array.tcl``, and ``tests/gen_array.test`` fails when a fresh netlist differs from the committed one, when a device is longer than 20.2 um or when an instance has m above 1. Until the array is drawn, the gate line, each cell's source node and each cascode drain carry estimated wire capacitance, written as such in the netlist.
+MSB cell k joins 63 units on ``s_k``, the source of its cascode. Its 64th unit has its own drain ``u_k`` and reaches the cell through the cell's trim. Binary bit j joins 2^j units under its own cascode. Each cascode has 1.68 um of width (l = 4 um) per unit of current, so every cascode source, and with it every unit drain, sits at the same voltage. The width is drawn in fingers of 6.72 um, four units each, and bits 0 and 1 keep 1.68 um fingers. The netlist is written by ``tcl/gen_array.tcl``, and ``tests/gen_array.test`` fails when a fresh netlist differs from the committed one, when a device is longer than 20.2 um or when an instance has m above 1. The array is drawn (see the layout chapter in ``doc/layout.rst``), so the netlist carries no estimated wire loads and the benches simulate the extracted array with its own wiring.
 
 Cell trim
 ---------

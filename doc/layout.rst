@@ -1,0 +1,77 @@
+Unit array layout
+=================
+
+``kautrim_array`` is drawn by ``layout/kautrim_array.tcl``, a Magic script over the PDK's ``sky130_fd_pr__nfet_01v8`` generator, and ``make layout`` writes ``build/layout/kautrim_array.gds``. The generator draws one 0.7/16.8 um device, and the script places 2,376 instances of it in two unit cells, so every device stays its own device after extraction. The macro is 432 by 323 um, of which the array with its dummy ring, tap ring and source plane takes 302 by 323 um.
+
+.. image:: kautrim_array.png
+
+The plot shows diffusion, poly, the met2 drain tracks and the met4 cascode feeds. The met3 source plane is left out, because it covers the array.
+
+Unit and array
+--------------
+
+A unit is two devices side by side on a 4.5 by 17.68 um pitch, with their channels running vertically. The left device carries its gate contact on its left side and the right device on its right side. Their lower ends are joined by a met1 strap (the middle node), and the drain (left device) and source (right device) leave at the upper end. A p-tap strip between the two devices keeps every diffusion within the 15 um latch-up distance.
+
+The 1,023 units and one spare fill 64 columns by 16 rows (288 by 283 um). A ring of dummy units surrounds them, and the spare slot holds one more. Gate, drain, middle and source of every dummy are tied to the source plane, so LVS drops them as shorted devices and they add no load to the gate line.
+
+Placement
+---------
+
+The array is cut into 64 tiles of 4 columns by 4 rows. Every tile holds one unit of each of the 15 MSB cells and one slot of the binary group. The pattern of each tile is shifted against its neighbours, and the tile that mirrors it about the array centre carries the point-reflected pattern. Every MSB cell therefore has its centroid exactly at the centre, and its second moment lies within 0.6 % of the whole array's. The 64th unit of cell k (the one on ``u_k``) is the unit of that cell in row k that lies nearest the centre column.
+
+The binary group takes its 64 slots in 32 mirror pairs. The pair nearest the centre holds bit 0 and the spare. The other 31 pairs are dealt out in ruler order (bit 5 on every odd pair, bit 4 on every second even one, and so on down to bit 1), so each bit has its centroid at the centre and samples every distance from it. Bit 0 is a single unit and sits 26 um from the centre.
+
+``kautrim::layout::placement`` is plain Tcl, and ``tests/layout_placement.test`` checks the drawn placement against bounds that a row-by-row placement of the same units misses:
+
+========================  ==========================  =====================
+Group                     Centroid from centre        Second moment
+========================  ==========================  =====================
+MSB cells 0 to 14         0.1 um or less              within 2 % of array
+Bits 1 to 5               0.1 um or less              within 5 % of array
+========================  ==========================  =====================
+
+Wiring
+------
+
+Each row carries up to 24 met2 tracks over the channels of its units: the gate track (vg) at the bottom, then one track for every drain net present in the row, in the order s0 to s14, u0 to u14, sb0 to sb5. A via on the drain strap of each unit lands it on its net's track. The tracks run east past the dummy ring to 36 met3 columns, one per drain net, which carry the ports ``s_k`` and ``u_k``. Each cascode source is fed from its column by a met4 line. The gate tracks run west to a met3 spine, which carries ``vg``.
+
+The 21 cascodes sit in a column east of the drain columns, MSB cells at the bottom. Each is one generator call with its fingers side by side, every gate vertical, sources joined in met2 below the fingers and drains in met2 across them. The fingers are 6.72 um wide (four units of 1.68 um each), except bit 1 (two fingers of 1.68 um) and bit 0 (one finger of 1.68 um). The schematic in ``spice/kautrim_array.spice`` has the same fingers.
+
+Ports are labelled in the top cell: ``vg``, ``s_k``, ``u_k`` on met3, ``c_k``, ``b_j``, ``vcas`` on met2, and ``vss`` on the met3 plane.
+
+Source plane
+------------
+
+Every unit source is stacked up to one met3 plane that covers the array, the dummy ring and the substrate tap ring. The plane carries the whole output current, so its drop was computed before it was drawn against a budget of 0.1 mV at full scale (128 uA).
+
+The plane is 302 by 323 um of met3 at 47 mOhm per square. With the current entering evenly over the plane and leaving along one edge, the far edge sits
+
+  V = R_sheet I L / (2 W) = 0.047 x 128 uA x 1.07 / 2 = 3.2 uV
+
+above the near edge. With the current leaving at one point of 0.5 um radius at the centre, where ``vss`` is labelled, the drop from the edge is
+
+  V = R_sheet I / (2 pi) (ln(R / r) - 1/2) = 0.047 x 128 uA / (2 pi) x (ln(170 / 0.5) - 0.5) = 5.1 uV.
+
+Either is at most 5 % of the budget. At 0.24 V overdrive (gm/I about 8.3 per V) 5.1 uV moves a unit by 0.004 %. The vias from each source to the plane (a diffusion contact, mcon, via1 and via2, about 100 Ohm in all) are identical for every unit, so their 13 uV at 125 nA is common to all units and moves no unit against another. The extraction with wire resistance (parasitics "rc") carries the plane into every simulation of the extracted array.
+
+Gate plane
+----------
+
+The gate line carries no DC current. Each device's gate contact is strapped in met1 along its channel, each strap lands on its row's gate track, and the 16 gate tracks join at the spine.
+
+Extracted netlist
+-----------------
+
+Magic extracts every cascode finger and every dummy as a device:
+
+===============================  ==========
+Devices                          Count
+===============================  ==========
+Unit devices                     2,046
+Cascode fingers                  258
+Dummy devices (ring and spare)   330
+Extracted in all                 2,634
+Schematic instances              2,067
+===============================  ==========
+
+LVS merges the parallel cascode fingers and drops the shorted dummies, and it matches every unit device one by one, because every unit has its own middle node. The simulated netlist keeps all 2,634 devices.
