@@ -1,21 +1,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl dc_bench.tcl]
+source [file join $root tcl unit_devices.tcl]
 
-# the top device of every unit, read from one operating point at full scale
-set devices {}
-for {set cell 0} {$cell < 15} {incr cell} {
-    for {set unit 0} {$unit < 64} {incr unit} {
-        lappend devices "xm${cell}_${unit}a"
-    }
-}
-for {set bit 0} {$bit < 6} {incr bit} {
-    for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
-        lappend devices "xb${bit}_${unit}a"
-    }
+# the top device of every unit, by its name in the netlist that is simulated,
+# read from one operating point at full scale
+set devices [kautrim::units::top_devices [kautrim::dcbench::environment SIGNOFF_NETLIST]]
+if {[llength $devices] != 1023} {
+    error "unit_match: [llength $devices] unit stacks found, not 1023"
 }
 set currents {}
 foreach device $devices {
-    lappend currents "@m.xcore.xarray.$device.msky130_fd_pr__nfet_01v8\[id\]"
+    lappend currents "@m.xcore.xarray.[lindex $device 0].msky130_fd_pr__nfet_01v8\[id\]"
 }
 
 set session [kautrim::dcbench::open_session $currents]
@@ -27,18 +22,11 @@ kautrim::dcbench::apply $session $wanted
 {*}$session analyse op
 
 set values {}
-foreach current $currents {
-    lappend values [kautrim::dcbench::point_value $session $current ""]
+foreach current $currents device $devices {
+    lappend values [expr {[lindex $device 2] * [kautrim::dcbench::point_value $session $current ""]}]
 }
 {*}$session close
 
-set count [llength $values]
-set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-set square 0.0
-foreach value $values {
-    set square [expr {$square + ($value - $mean) ** 2}]
-}
-set sigma [expr {sqrt($square / ($count - 1))}]
-puts "$count units"
-puts [format "unit_current_na = %.3f" [expr {$mean * 1e9}]]
-puts [format "unit_sigma_pct = %.4f" [expr {100.0 * $sigma / $mean}]]
+puts "[llength $values] units"
+puts [format "unit_current_na = %.3f" [expr {[tcl::mathop::+ {*}$values] / [llength $values] * 1e9}]]
+puts [format "unit_sigma_pct = %.4f" [kautrim::units::sigma_pct $values]]
