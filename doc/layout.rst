@@ -52,7 +52,7 @@ above the near edge. With the current leaving at one point of 0.5 um radius at t
 
   V = R_sheet I / (2 pi) (ln(R / r) - 1/2) = 0.047 x 128 uA / (2 pi) x (ln(170 / 0.5) - 0.5) = 5.1 uV.
 
-Either is at most 5 % of the budget. At 0.24 V overdrive (gm/I about 8.3 per V) 5.1 uV moves a unit by 0.004 %. The vias from each source to the plane (a diffusion contact, mcon, via1 and via2, about 100 Ohm in all) are identical for every unit, so their 13 uV at 125 nA is common to all units and moves no unit against another. The extraction with wire resistance (parasitics "rc") carries the plane into every simulation of the extracted array.
+Either is at most 5 % of the budget. At 0.24 V overdrive (gm/I about 8.3 per V) 5.1 uV moves a unit by 0.004 %. The vias from each source to the plane (a diffusion contact, mcon, via1 and via2, about 100 Ohm in all) are identical for every unit, so their 13 uV at 125 nA is common to all units and moves no unit against another. Magic's resistance extraction did not finish on this cell (one net was still open after 29 minutes, with the other 1,022 done in 6), so the extracted netlist carries wiring capacitance only and this computation bounds the plane's drop.
 
 Gate plane
 ----------
@@ -74,4 +74,4 @@ Extracted in all                 2,634
 Schematic instances              2,067
 ===============================  ==========
 
-LVS merges the parallel cascode fingers and drops the shorted dummies, and it matches every unit device one by one, because every unit has its own middle node. The simulated netlist keeps all 2,634 devices.
+LVS merges the parallel cascode fingers and drops the shorted dummies, and it matches every unit device one by one, because every unit has its own middle node. The simulated netlist keeps all 2,634 devices. In an operating point of the array with its bias block at tt, the dummies raised the Newton iterations from 29 to 172.
