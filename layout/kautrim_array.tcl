@@ -234,8 +234,8 @@ proc kautrim::layout::device {name width length fingers} {
     return [box values]
 }
 
-# tap strip along a line, 0.5 um wide; its own metal is left open, since the
-# substrate is tied to vss at the ring
+# tap strip along a line, 0.5 um wide, left unwired because the substrate is
+# tied to vss at the ring
 proc kautrim::layout::tap {x1 y1 x2 y2} {
     if {$x1 == $x2} {
         rect psubdiff [expr {$x1 - 50}] $y1 [expr {$x1 + 50}] $y2
