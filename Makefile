@@ -54,3 +54,5 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+include layout/layout.mk
