@@ -72,3 +72,83 @@ The plan was read against the requirements before any circuit existed, by reader
      - medium
      - The 8-step and 4-step gain trials get 5 clocks each. The sequence takes 91 clocks against the limit of 100.
      - ``trim_sequence`` (row ``trim_clocks``); the logic bench is pending.
+
+Review after the first circuits
+-------------------------------
+
+The landed netlists, benches, logs and logic were read again before the layout, the model and the logic's own verification were planned, together with one reading of the revised plan that looked for faults between the parts. Findings L1 to L13 are the result. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The StrongARM pair (w=4 l=0.5, about 5 mV sigma) sits behind a preamp gain of 5 to 12, so its offset refers about one trim step (0.59 mV) to the input. The DC search decides on the preamp's sign alone, so its words differ from the sequence's in 2 to 13 fields.
+     - medium
+     - LATCH_FIX
+     - LATCH_RUN
+   * - L2
+     - The 16-sample INL rows use words from a DC model of the search, and no figure showed the INL of the word that the macro finds itself.
+     - medium
+     - ``trim_sequence`` applies its own word through FUSE, measures the 22 segment currents with IOUT held at 0.6 V and at 1.2 V, and prints that word's INL and DNL.
+     - Project rows ``word_inl`` and ``word_dnl``, 0.5 LSB at tt, ss and ff, two samples each.
+   * - L3
+     - The comparator bench fed the sense node from an ideal current source and loaded the gate line with a plain capacitor, and ``bias_loop`` held the cascode drains with 0 V sources.
+     - medium
+     - STANDIN_FIX
+     - STANDIN_RUN
+   * - L4
+     - Normalisation clamped a code without raising TRIM_ERR (14 cells at code 5 and one at 14 give a mean of 6 and a clamped 16). States 6 and 7 hung, and with TRIM high at power-up a FINISHED state would raise DONE with a random word.
+     - medium
+     - A clamp raises TRIM_ERR, states 6 and 7 return to the start, and the production procedure holds TRIM low for two clocks before raising it. TRIM must also be low while VDD ramps.
+     - ``tests/ctrl_states.test`` (Icarus: both clamps, the code-15 edge, both stray states); ``tests/production.test`` (``run-reset``); the logic bench and reset test are pending.
+   * - L5
+     - The comparator noise, estimated from .noise, was 104 to 141 uV against 100 uV.
+     - low
+     - NOISE_FIX
+     - ``comparator`` (row ``comparator_noise``).
+   * - L6
+     - On a 2.0 GHz host a trim_inl run took 580 to 670 s against 245 to 265 s where it was timed, so trim_sequence passed its 25-minute limit and the whole CI took about three hours.
+     - high
+     - TIME_FIX
+     - CI's wall time and each bench's time in the README, with the host-speed figure.
+   * - L7
+     - Each core run takes about 3 GB and a sequence about 4 GB, and one run was killed by the OOM killer.
+     - medium
+     - MEMORY_FIX
+     - README.
+   * - L8
+     - Magic extracts every cascode finger as a device, so 1,023 fingers of 1.68 um and a ring of dummies would add about 1,330 instances to every run that holds the array.
+     - high
+     - Cascode fingers of 6.72 um (four units each) with 1.68 um fingers only where a bit needs them, and dummies with every terminal on VSS.
+     - DEVICES_RUN
+   * - L9
+     - ``unit_match`` read unit currents through device probes of the schematic, which the extracted netlist renames, so it would stop once the array is drawn.
+     - medium
+     - ``unit_match`` finds the unit stacks by their nets in whichever netlist is simulated.
+     - ``unit_match`` (row ``unit_sigma``) on the extracted array.
+   * - L10
+     - A dummy ring on the gate plane is an extra device in LVS and would add about 32 pF to the gate line.
+     - medium
+     - Dummy gates, drains, sources and middle nodes on VSS, so LVS drops them as shorted dummies.
+     - LVS of ``signoff/kautrim_array.toml``.
+   * - L11
+     - If the transistor side of the model agreement is summed from the same segment currents that the model is given, the row holds by construction.
+     - medium
+     - The transistor side is measured code by code at the boundaries with the same word through FUSE.
+     - Pending: the model and its bench are not built yet.
+   * - L12
+     - The wire loads estimated for a 64 by 16 grid of tall units described a 6 to 1 array, and no run has a gradient term, so a long array or a placement slip would pass every row.
+     - medium
+     - Folded units and a near-square array. The layout script's own test checks each cell's centroid and second moment about the array centre.
+     - ``tests/layout_placement.test``.
+   * - L13
+     - At ss transistors, low resistance, -40 C and 1.7 V the segment is 7.74 kOhm against 9.39 kOhm typical, so the target rises 21 % and the gain search ended at code 31 in both samples of a DC search. At ff, high resistance, 125 C it landed at codes 6 and 7.
+     - high
+     - GAIN_FIX
+     - GAIN_RUN
