@@ -7,12 +7,13 @@ iiref 0 iref {iref}
 riref iref 0 10meg
 ciref iref 0 3p
 
-* gain code through kit buffers
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 {vdd}
+* gain code through kit buffers, swept as one source so that each point warm-starts from the last
+vcode code 0 0
+bcode0 code0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bcode1 code1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bcode2 code2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bcode3 code3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bcode4 code4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 xbuf0 code0 0 0 vdd vdd g0 sky130_fd_sc_hd__buf_1
 xbuf1 code1 0 0 vdd vdd g1 sky130_fd_sc_hd__buf_1
 xbuf2 code2 0 0 vdd vdd g2 sky130_fd_sc_hd__buf_1
@@ -71,37 +72,10 @@ vb5 b5 out 0
 .control
 set num_threads=1
 option klu
-op
-let supply = v(vdd)
-setplot const
-let supply = op1.supply
-let cell = vector(32)
-let code = 0
-
-* walk the codes
-while code < 32
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit4 = floor(code / 16)
-  let level0 = bit0 * supply
-  let level1 = bit1 * supply
-  let level2 = bit2 * supply
-  let level3 = bit3 * supply
-  let level4 = bit4 * supply
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  alter vcode3 dc = $&level3
-  alter vcode4 dc = $&level4
-  op
-  let const.cell[code] = i(vcell0)
-  let code = code + 1
-end
+dc vcode 0 31 1
+let cell = i(vcell0)
 
 * figures
-setplot const
 let unit_current_na = -cell[16] / 64 * 1e9
 let gain_low = cell[0] / cell[16]
 let gain_high = cell[31] / cell[16]
