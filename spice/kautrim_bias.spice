@@ -303,8 +303,8 @@ xsin4 d4 gb4 tin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xsout4 d4 g4 tout vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trimmed current to the reference
-xpt pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58
-xprd rd pt vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ long, because rd sits 0.24 V below vdd at ss, -40 C, 1.7 V while pt sits a gate voltage below
+xpt pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xprd rd pt vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ w=64 stays saturated with the 0.23 V left at ss, -40 C, 1.7 V
 
 * reference, 64 array units
 xcasref rd vcas sr vss sky130_fd_pr__nfet_01v8 w=107.52 l=4 nf=64 ad=15.5904 as=16.0776 pd=126.08 ps=130.02 $ copy of the array cascode

@@ -5,18 +5,18 @@ The first gain trim had 128 fixed units on the output side of the trim mirror an
 
 The range cannot grow about code 16 alone, because 15 steps of at most 1.6 % reach only 1.27 above it. The mirror now holds 117 fixed units out and 112 in, so its ratio is one at code 13 and each of the 31 steps is about 1.55 %. The range is 0.82 to 1.32 of the ratio-one gain (0.78 to 1.26 of the gain at code 16).
 
-Part of the shortfall at the slow cold crossing was the PMOS mirror that feeds the reference. Its output (rd) sits 0.24 V below VDD there while its diode sits a gate voltage below, and at l=2 the difference cost about 3 % of current. At l=4 (w=128, same overdrive) the cell at ratio one is 1 % closer to the target there.
+Part of the shortfall at the slow cold crossing is the PMOS mirror that feeds the reference. Its output (rd) sits 0.24 V below VDD there while its diode sits a gate voltage below. Lengthening it from l=2 to l=4 (w=128, same overdrive) brought the cell 1 % closer to the target there, but the extra capacitance at rd cut the loop's phase margin at ss to 58.8 degrees, so it was not kept.
 
 The gain_crossing bench runs the core in trim mode at each crossing, with cell 0 at code 4 as in the gain search, and compares the range with the ratio that the comparator judges. Each margin must cover three sigma of the 1.5 % mirror spread.
 
 ====================================  ===========  ==========  ==========
 Crossing                              Needed code  Room below  Room above
 ====================================  ===========  ==========  ==========
-ss, low resistance, -40 C, 1.7 V      27.0         50.9 %      6.2 %
-ff, high resistance, 125 C, 1.7 V     3.7          5.9 %       52.7 %
-ff, high resistance, 125 C, 1.95 V    5.4          8.9 %       49.2 %
+ss, low resistance, -40 C, 1.7 V      27.7         52.2 %      5.2 %
+ff, high resistance, 125 C, 1.7 V     3.9          6.2 %       52.0 %
+ff, high resistance, 125 C, 1.95 V    5.5          8.9 %       49.0 %
 ====================================  ===========  ==========  ==========
 
-At 125 C the sense resistor carries 4.5 % (1.7 V) to 7.4 % (1.95 V) less than the cell's own current, because the dump path leaks from VDD in trim mode. The search therefore needs 3 to 5 codes more at the fast hot crossings than the bias alone would, and the trimmed full scale comes out that much high. Measured on the cell's own current, the room below at ff, 125 C is only 1.1 % (1.7 V) and 0.8 % (1.95 V). If that leak is removed, the ratio-one code must move up again, and with steps of at most 1.6 % the two ends then share about 8 % of room, short of 4.5 % at each.
+At 125 C the sense resistor carries 4.5 % (1.7 V) to 7.4 % (1.95 V) less than the cell's own current, because the dump path leaks from VDD in trim mode. The search therefore needs 3 to 5 codes more at the fast hot crossings than the bias alone would, and the trimmed full scale comes out that much high. Measured on the cell's own current, the room below at ff, 125 C is only 1.4 % (1.7 V) and 0.9 % (1.95 V). If that leak is removed, the ratio-one code must move up again, and with steps of at most 1.6 % the two ends then share about 8 % of room, short of 4.5 % at each.
 
 A step of 1.55 % still fits inside the cell trim. After the gain search each cell at code 8 lies within 0.8 % of the target plus its own spread, and the cell trim reaches -1.56 % and +1.37 %.
