@@ -17,8 +17,8 @@ xhigh high_in 0 0 vpwr vpwr high sky130_fd_sc_hd__buf_2
 vlow low_in 0 0
 xlow low_in 0 0 vpwr vpwr low sky130_fd_sc_hd__buf_2
 
-* gain code 16, then 20 at 10 us
-vgain2 gain2_source 0 pwl(0 0 10u 0 10.2u {vdd})
+* gain code 16, then 20 at 1 us
+vgain2 gain2_source 0 pwl(0 0 1u 0 1.2u {vdd})
 rgain2 gain2_source gain2_in 1k
 xgain2 gain2_in 0 0 vpwr vpwr gain2 sky130_fd_sc_hd__buf_1
 
@@ -68,14 +68,15 @@ print phase_margin_deg loop_unity_khz low_frequency_gain
 
 * gain step from code 16 to 20
 * the run starts from the operating point, because a ramp of the supply from 0 V at tt took more
-* than 6 minutes for its first 4 us. steps of up to 200 ns suffice away from the edge.
-tran 20n 40u 0 200n
-meas tran vg_start find v(xcore.vg) at = 9.9u
-meas tran vg_end find v(xcore.vg) at = 40u
+* than 6 minutes for its first 4 us. steps of 200 ns read the time constant 10 % high, so the
+* 20 ns step stays and the run ends 11 us after the edge, 14 time constants at the limit.
+tran 20n 12u
+meas tran vg_start find v(xcore.vg) at = 0.9u
+meas tran vg_end find v(xcore.vg) at = 12u
 let vg_63 = vg_start + 0.632 * (vg_end - vg_start)
 let half = v(vpwr)[length(v(vpwr)) - 1] / 2
 meas tran t_edge when v(gain2) = half rise = 1
-meas tran t_63 when v(xcore.vg) = vg_63 cross = 1 from = 10u
+meas tran t_63 when v(xcore.vg) = vg_63 cross = 1 from = 1u
 let gate_tau_us = (t_63 - t_edge) * 1e6
 let t_trial = t_edge + 3u
 meas tran vg_trial find v(xcore.vg) at = t_trial
