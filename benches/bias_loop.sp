@@ -67,9 +67,10 @@ let low_frequency_gain = loop_mag[0]
 print phase_margin_deg loop_unity_khz low_frequency_gain
 
 * gain step from code 16 to 20
-* the run starts from the operating point, because a ramp of the supply from 0 V at tt took more
-* than 6 minutes for its first 4 us. steps of 200 ns read the time constant 10 % high, so the
-* 20 ns step stays and the run ends 11 us after the edge, 14 time constants at the limit.
+* the run starts from the operating point. a supply ramp from 0 V at tt needs about 26 newton
+* iterations a step below 0.1 V with a quarter of its steps rejected, and its first 4 us took
+* over 6 minutes. steps of 200 ns read the time constant 10 % high, so the 20 ns step stays and
+* the run ends 11 us after the edge, 14 time constants at the limit.
 tran 20n 12u
 meas tran vg_start find v(xcore.vg) at = 0.9u
 meas tran vg_end find v(xcore.vg) at = 12u
