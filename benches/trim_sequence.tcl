@@ -63,6 +63,9 @@ set saved {i(vload) v(done) v(trim_err)}
 for {set bit 0} {$bit < 65} {incr bit} { lappend saved v(word$bit) }
 {*}$tester send "save [join $saved]"
 
+# event nodes of the logic are not kept either
+{*}$tester send "esave none"
+
 if {[catch {kautrim::production::run $tester [file join $folder fuse_map.txt]} result]} {
     puts "production: $result"
     if {[regexp {after (\d+) clocks} $result -> clocks]} {
@@ -77,7 +80,7 @@ lassign $result word clocks
 puts "word $word ([kautrim::trim_search::word_hex $word])"
 puts "clocks = $clocks"
 
-# the regulator's 2 kOhm gives way to 100 Ohm, so the output sits within a few mV of the source
+# the regulator's 2 kOhm gives way to 100 Ohm, as in the dc benches, so IOUT sits within 13 mV of the source
 set reply [{*}$tester send "alter rload 100"]
 if {[string trim $reply] ne ""} {
     error "trim_sequence: ngspice refused the load: [string trim $reply]"
