@@ -2,8 +2,8 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-# every run that holds the array takes 3 to 4.5 GB, so four fit in 24 GB with room to spare
-JOBS ?= 4
+# every run that holds the core peaks at 3.9 to 4.4 GB, so five fit in 24 GB
+JOBS ?= 5
 
 # the crossing on which the whole trim sequence is run after the block benches
 CROSSING ?= ss_low_cold
@@ -37,8 +37,14 @@ $(BUILD)/benches/function.sp: benches/gen_function.tcl
 test:
 	$(TCLSH) tests/all.tcl
 
+# the drawn array's own configuration runs beside the macro's, and both verdicts count
 signoff: all
-	$(SIGNOFF) run -j $(JOBS) signoff/kautrim.toml
+	mkdir -p $(BUILD)
+	$(SIGNOFF) run -j 1 signoff/kautrim_array.toml > $(BUILD)/kautrim_array.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run -j $(JOBS) signoff/kautrim.toml; macro=$$?; \
+	wait $$array; array_status=$$?; \
+	cat $(BUILD)/kautrim_array.log; \
+	test $$macro -eq 0 -a $$array_status -eq 0
 
 check: test signoff
 
