@@ -1,158 +1,105 @@
-kautrim comparator resolution, noise and offset on the trim string
+kautrim comparator decisions on the analog core
+.option klu
+.include $ROOT/spice/kautrim_core.spice
 
+* supplies and references as in supplies.spice, with a step source in series with vref
+* vref sets the comparator input, since the tap moves by 3/4 and the sense node by 1 of a vref step
+vsupply vpwr 0 {vdd}
+iiref vpwr reference_current {iref}
+riref vpwr reference_current 100meg
+ciref reference_current 0 2p
+vvref vref_base 0 {vref}
+vstep vref_source vref_base pwl(0 1.2m 2u 1.2m 2.001u -1.2m 3u -1.2m 3.001u 1.2m 4u 1.2m 4.001u -1.2m
++ 5u -1.2m 5.001u 1.2m 8u 1.2m 8.001u -1.2m)
+rvref vref_source reference_voltage 50
+cvref reference_voltage 0 10p
 
-* cell current that puts sense on the tap, and the test offset (set again from the op below)
-.param target=8u delta=8n
+* clock, falling edges at 0.5 us and every 1 us after
+vclk clk_source 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
+rclk clk_source clk 1k
 
-* supplies and references
-vdd vdd 0 {vdd}
-vvref vref 0 {vref}
-iiref 0 iref {iref}
-riref iref 0 10meg
-ciref iref 0 3p
+* every other cell and bit into the regulator node
+vout out 0 0.9
+rout out iout 100
 
-* bias for vbn, gate line loaded by its 200 pF
-vgain_hi gain_hi 0 {vdd}
-xbufgain gain_hi 0 0 vdd vdd gain4 sky130_fd_sc_hd__buf_1
-xbufgainlo 0 0 0 vdd vdd gain_lo sky130_fd_sc_hd__buf_1
-xbias iref gain_lo gain_lo gain_lo gain_lo gain4 vg vcas vbn vdd 0 kautrim_bias
-cgate vg 0 200p
+* static pins through kit buffers: trim mode, gain 16, cells at code 8
+vhigh high_in 0 {vdd}
+xhigh high_in 0 0 vpwr vpwr high sky130_fd_sc_hd__buf_2
+vlow low_in 0 0
+xlow low_in 0 0 vpwr vpwr low sky130_fd_sc_hd__buf_2
 
-* trim mode and clock through kit buffers
-ven en_in 0 {vdd}
-xbufen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-vclk clk_in 0 pulse({vdd} 0 0.5u 1n 1n 0.499u 1u)
-xbufclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+* cell 0 leaves the sense resistor for one clock at 1 us and at 6 us
+vsteer steer_source 0 pwl(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0)
+rsteer steer_source steer_in 1k
+xsteer steer_in 0 0 vpwr vpwr steer0 sky130_fd_sc_hd__buf_1
 
-* string, sense resistor and dump bus with its 21 switches
-xladder vref dump sense tap en vdd 0 kautrim_ladder
-cdump_bus dump 0 0.4p
-vsteer_hi steer_hi 0 {vdd}
-xbufsteer steer_hi 0 0 vdd vdd steer sky130_fd_sc_hd__buf_1
-vout iout 0 0.9
-xswitch_test cell iout dump 0 vdd 0 kautrim_switch
-xswitch1 rest iout dump steer vdd 0 kautrim_switch
-xswitch2 rest iout dump steer vdd 0 kautrim_switch
-xswitch3 rest iout dump steer vdd 0 kautrim_switch
-xswitch4 rest iout dump steer vdd 0 kautrim_switch
-xswitch5 rest iout dump steer vdd 0 kautrim_switch
-xswitch6 rest iout dump steer vdd 0 kautrim_switch
-xswitch7 rest iout dump steer vdd 0 kautrim_switch
-xswitch8 rest iout dump steer vdd 0 kautrim_switch
-xswitch9 rest iout dump steer vdd 0 kautrim_switch
-xswitch10 rest iout dump steer vdd 0 kautrim_switch
-xswitch11 rest iout dump steer vdd 0 kautrim_switch
-xswitch12 rest iout dump steer vdd 0 kautrim_switch
-xswitch13 rest iout dump steer vdd 0 kautrim_switch
-xswitch14 rest iout dump steer vdd 0 kautrim_switch
-xswitch15 rest iout dump steer vdd 0 kautrim_switch
-xswitch16 rest iout dump steer vdd 0 kautrim_switch
-xswitch17 rest iout dump steer vdd 0 kautrim_switch
-xswitch18 rest iout dump steer vdd 0 kautrim_switch
-xswitch19 rest iout dump steer vdd 0 kautrim_switch
-xswitch20 rest iout dump steer vdd 0 kautrim_switch
-irest rest 0 120u
-rrest rest 0 10meg
-
-* cell under test, off until 2 us, then above and below target on rising edges
-* the swept source is used only by the offset search
-icell cell 0 pwl(0 0 2u 0 2.01u {target+delta} 3u {target+delta} 3.01u {target-delta}
-+ 4u {target-delta} 4.01u {target+delta} 5u {target+delta} 5.01u {target-delta}
-+ 6u {target-delta} 6.01u {target+delta} 7u {target+delta} 8u {target+delta} 8.01u {target-delta}
-+ 10u {target-delta} 10.01u 0 11u 0 11.01u {target-delta} 12u {target-delta} 12.01u {target+delta})
-isweep cell 0 dc 0
-rcell cell 0 10meg
-ccell cell 0 0.1p
-
-* noise probe, 0 V
-vprobe tap tap_in dc 0 ac 0
-xcmp tap_in sense clk en vbn out vdd 0 kautrim_comparator
-xload out 0 0 vdd vdd out_logic sky130_fd_sc_hd__buf_1
+xcore reference_current reference_voltage clk iout steer0 high high high high high high high high
++ high high high high high high high high high high high high low low low low high low low low high
++ low low low high low low low high low low low high low low low high low low low high low low
++ low high low low low high low low low high low low low high low low low high low low low high
++ low low low high low low low high low low low high high cmp vpwr 0 kautrim_core
 
 .control
 set num_threads=1
+save v(cmp) v(vpwr) v(vref_base) v(xcore.sense) v(xcore.tap) v(xcore.xcomparator.prep) v(xcore.xcomparator.pren)
 setplot const
-let resistance = 0
-let aim = 0
-let step = 0
-let low = 0
-let high = 0
-let gain_dc = 0
+let balance = 0
 
-* target current from the operating point
-alter isweep dc = 8u
+* balance vref at the operating point, where the preamp output changes sign
+* the tap and sense difference moves by -1/4 of a vref step, so the first guess comes from one point
+* vstep sits at +1.2 mV in both, so the tran sets vvref 1.2 mV above the balance found here
 op
-let resistance = (v(vref) - v(sense)) / 8u
-let aim = (v(vref) - v(tap)) / resistance
-alter isweep dc = $&aim
-op
-let resistance = (v(vref) - v(sense)) / aim
-let aim = (v(vref) - v(tap)) / resistance
-let step = 0.3m / resistance
-alterparam target = $&aim
-alterparam delta = $&step
-reset
+let guess = v(vref_base) + 4 * (v(xcore.tap) - v(xcore.sense))
+let start = guess - 0.4m
+let stop = guess + 0.4m
+set start_value = "$&start"
+set stop_value = "$&stop"
+dc vvref $start_value $stop_value 0.1m
+let preamp = v(xcore.xcomparator.prep) - v(xcore.xcomparator.pren)
+meas dc crossing find v(vref_base) when preamp = 0 cross = 1
+let supply_half = v(vpwr)[0] / 2
+set crossing_value = "$&crossing"
+set half_value = "$&supply_half"
+setplot const
+let balance = $crossing_value + 1.2m
+let half = $half_value
+let vref_balance = $crossing_value + 1.2m
+print vref_balance
 
-* offset of the preamp, where its output changes sign
-let low = aim - 400n
-let high = aim + 400n
-dc isweep $&low $&high 25n
-let preamp = v(xcmp.prep) - v(xcmp.pren)
-let difference = v(tap) - v(sense)
-meas dc offset_v find difference when preamp = 0 cross = 1
-let offset_mv = offset_v * 1e3
-print offset_mv
-
-* decisions, 0.3 mV either side of the tap
-* gear, 0.1 ns steps and a tight tolerance, because the default tolerance is larger than what the latch sees
-option method=gear reltol=1e-5 vntol=1e-8
-tran 0.1n 13.1u
-let half = v(vdd)[0] / 2
-let expected = vector(11)
-let expected[0] = 1
-let expected[1] = 0
-let expected[2] = 1
-let expected[3] = 0
-let expected[4] = 1
-let expected[5] = 1
+* decisions, 0.3 mV either way from balance, two after a whole-cell step
+alter vvref dc = $&balance
+* at the default reltol of 1e-3 the latch resolves inside one time step and decides wrongly
+option reltol=1e-4
+tran 100n 8.95u
+* cell off, then +, -, +, -, cell off, - and + 0.3 mV (1 when the tap is above the sense node)
+let expected = vector(8)
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 0
+let expected[3] = 1
+let expected[4] = 0
+let expected[5] = 0
 let expected[6] = 0
-let expected[7] = 0
-let expected[8] = 0
-let expected[9] = 0
-let expected[10] = 1
-let decided = vector(11)
-let delays = vector(11)
-let spread = abs(v(xcmp.decp) - v(xcmp.decn))
+let expected[7] = 1
+let decided = vector(8)
+let margin = vector(8)
 let index = 0
-while index < 11
-  let edge = 2.5u + index * 1u
-  let sample = edge + 0.45u
-  let start = edge - 20n
-  meas tran level find v(out) at = $&sample
+while index < 8
+  let sample = 1.9u + index * 1u
+  let edge = 1.498u + index * 1u
+  meas tran level find v(cmp) at = $&sample
+  meas tran first_p find v(xcore.xcomparator.prep) at = $&edge
+  meas tran first_n find v(xcore.xcomparator.pren) at = $&edge
   let decided[index] = level gt half
-  meas tran fall_time when v(clk) = $&half fall = 1 from = $&start
-  meas tran split_time when spread = $&half rise = 1 from = $&start
-  let delays[index] = split_time - fall_time
+  let margin[index] = (2 * expected[index] - 1) * (first_p - first_n)
   let index = index + 1
 end
 let resolve_errors = mean(abs(decided - expected)) * length(decided)
-let decision_ns = vecmax(delays) * 1e9
-meas tran sense_final find v(sense) at = 2.499u
-let settle_error = abs(v(sense) - sense_final)
-meas tran settled_at when settle_error = 0.29m cross = last from = 2.01u to = 2.499u
-let sense_settle_ns = (settled_at - 2.01u) * 1e9
+let first_stage_margin_mv = vecmin(margin) * 1e3
+meas tran sense_final find v(xcore.sense) at = 2.499u
+meas tran sense_early find v(xcore.sense) at = 2.4u
+let sense_error_mv = abs(sense_early - sense_final) * 1e3
 print decided
-print resolve_errors decision_ns sense_settle_ns
-
-* input-referred noise of the preamp at balance, gain taken at 1 kHz
-alter isweep dc = $&aim
-alter @vprobe[acmag] = 1
-ac dec 10 1k 10k
-let gain = abs(v(xcmp.prep) - v(xcmp.pren))
-let gain_dc = gain[0]
-noise v(xcmp.prep, xcmp.pren) vprobe dec 20 1k 10g
-print onoise_total
-let noise_uv_rms = onoise_total / gain_dc * 1e6
-print gain_dc noise_uv_rms
+print resolve_errors first_stage_margin_mv sense_error_mv
 .endc
 .end

@@ -9,24 +9,51 @@ xnorpb latch_clk en_bar nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 xnorna latch_clk clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnornb latch_clk en_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* preamp
+* first stage
 xinp pren inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2, 0.6 mV pair sigma
 xinn prep inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloadn vdd pren vss sky130_fd_pr__res_high_po w=1 l=245 $ 80k, gain about 12 at 5 uA
+xloadn vdd pren vss sky130_fd_pr__res_high_po w=1 l=245 $ 80k, gain about 9 at 5 uA
 xloadp vdd prep vss sky130_fd_pr__res_high_po w=1 l=245
-xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 35 ns pole limits the noise band and soaks up kickback
-xfiltp prep vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ with the second stage gates, about 60 ns
+xfiltp prep vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xtail tail vbn tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the vbn diode, 10 uA
 xtailen tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* second stage
+* the pair is as large as the first one because its offset reaches the input divided by only about 9
+xsecondp secn prep second_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsecondn secp pren second_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsecondloadn vdd secn vss sky130_fd_pr__res_high_po w=1 l=245
+xsecondloadp vdd secp vss sky130_fd_pr__res_high_po w=1 l=245
+xsecondfiltn secn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ second pole, cuts this stage's own noise
+xsecondfiltp secp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xsecondtail second_tail vbn second_tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsecondtailen second_tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* first stage reset after each rising clk edge
+* the sense node needs most of the high half to settle after a whole-cell step, and a first stage
+* left limiting by that step recovers too slowly, so its outputs are shorted until the delay runs out
+* the delay is an rc of the same kinds as the stage load, so it tracks the stage over corners
+xdelayres clk clk_slow vss sky130_fd_pr__res_high_po w=0.5 l=500 $ 270 ns at tt, 340 ns at ss
+xdelaycap clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xdelayreset clk_slow latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslowp slow_bar clk_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its input ramps slowly
+xslown slow_bar clk_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamppa clamp_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclamppb clamp_bar slow_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclampna clamp_bar clk clamp_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclampnb clamp_mid slow_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclamp prep clamp_bar pren vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * strongarm latch
-xlatchp nodep prep latch_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlatchn noden pren latch_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair and cross-coupled devices are long, so their own offset stays under 10 mV ahead of a gain of about 75
+xlatchp nodep secp latch_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlatchn noden secn latch_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlatchtail latch_tail latch_clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrossnp decn decp nodep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrossnn decp decn noden vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrosspp decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrosspn decp decn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrossnp decn decp nodep vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrossnn decp decn noden vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrosspp decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrosspn decp decn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresetdp decp latch_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xresetdn decn latch_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xresetnp nodep latch_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
