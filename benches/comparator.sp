@@ -3,14 +3,15 @@ kautrim comparator decisions on the analog core
 .include $ROOT/spice/kautrim_core.spice
 
 * supplies and references as in supplies.spice, with a step source in series with vref
-* vref sets the comparator input, since the tap moves by 3/4 and the sense node by 1 of a vref step
+* a vref step moves the sense node by about 1 and the tap by 3/4 of it, which sets the comparator input
 vsupply vpwr 0 {vdd}
 iiref vpwr reference_current {iref}
 riref vpwr reference_current 100meg
 ciref reference_current 0 2p
 vvref vref_base 0 {vref}
-vstep vref_source vref_base pwl(0 1.2m 2u 1.2m 2.001u -1.2m 3u -1.2m 3.001u 1.2m 4u 1.2m 4.001u -1.2m
-+ 5u -1.2m 5.001u 1.2m 8u 1.2m 8.001u -1.2m)
+vstep_unit step_unit 0 pwl(0 0 10n 0 11n 1 2u 1 2.001u -1 3u -1 3.001u 1 4u 1 4.001u -1
++ 5u -1 5.001u 1 8u 1 8.001u -1)
+estep vref_source vref_base step_unit 0 1.2m
 rvref vref_source reference_voltage 50
 cvref reference_voltage 0 10p
 
@@ -45,29 +46,38 @@ save v(cmp) v(vpwr) v(vref_base) v(xcore.sense) v(xcore.tap) v(xcore.xcomparator
 setplot const
 let balance = 0
 
-* balance vref at the operating point, where the preamp output changes sign
-* the tap and sense difference moves by -1/4 of a vref step, so the first guess comes from one point
-* vstep sits at +1.2 mV in both, so the tran sets vvref 1.2 mV above the balance found here
-op
-let guess = v(vref_base) + 4 * (v(xcore.tap) - v(xcore.sense))
-let start = guess - 0.4m
-let stop = guess + 0.4m
+* balance vref where the first stage output changes sign, from a coarse sweep and a fine one
+* the slope of the tap and sense difference over vref sets the step that makes 0.3 mV at the input
+dc vvref 0.9 1.5 0.1
+let difference = v(xcore.tap) - v(xcore.sense)
+meas dc coarse find v(vref_base) when difference = 0 cross = 1
+let start = coarse - 1.5m
+let stop = coarse + 1.5m
 set start_value = "$&start"
 set stop_value = "$&stop"
-dc vvref $start_value $stop_value 0.1m
+dc vvref $start_value $stop_value 0.5m
 let preamp = v(xcore.xcomparator.prep) - v(xcore.xcomparator.pren)
+let difference = v(xcore.tap) - v(xcore.sense)
 meas dc crossing find v(vref_base) when preamp = 0 cross = 1
+let slope = (difference[6] - difference[0]) / (v(vref_base)[6] - v(vref_base)[0])
+let amplitude = 0.3m / abs(slope)
 let supply_half = v(vpwr)[0] / 2
 set crossing_value = "$&crossing"
+set amplitude_value = "$&amplitude"
+set slope_value = "$&slope"
 set half_value = "$&supply_half"
 setplot const
-let balance = $crossing_value + 1.2m
+let balance = $crossing_value
 let half = $half_value
-let vref_balance = $crossing_value + 1.2m
-print vref_balance
+let vref_balance = $crossing_value
+let step_gain = $amplitude_value
+let vref_step_mv = step_gain * 1e3
+let input_slope = $slope_value
+print vref_balance vref_step_mv input_slope
 
 * decisions, 0.3 mV either way from balance, two after a whole-cell step
 alter vvref dc = $&balance
+alter @estep[gain] = $&step_gain
 * at the default reltol of 1e-3 the latch resolves inside one time step and decides wrongly
 option reltol=1e-4
 tran 100n 8.95u

@@ -47,9 +47,10 @@ xclamp prep clamp_bar pren vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 
 * strongarm latch
 * pair and cross-coupled devices are long, so their own offset stays under 10 mV ahead of a gain of about 75
+* the weak tail spreads regeneration over about 2 ns, so a transient at the default reltol still follows the input
 xlatchp nodep secp latch_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlatchn noden secn latch_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlatchtail latch_tail latch_clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatchtail latch_tail latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcrossnp decn decp nodep vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrossnn decp decn noden vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrosspp decn decp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
