@@ -14,7 +14,7 @@ xinp pren inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 xinn prep inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xloadn vdd pren vss sky130_fd_pr__res_high_po w=1 l=245 $ 80k, gain about 9 at 5 uA
 xloadp vdd prep vss sky130_fd_pr__res_high_po w=1 l=245
-xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ with the second stage gates, about 60 ns
+xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ with the second stage gates, sets the noise band
 xfiltp prep vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xtail tail vbn tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the vbn diode, 10 uA
 xtailen tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,9 +31,8 @@ xsecondtail second_tail vbn second_tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 
 xsecondtailen second_tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * first stage reset after each rising clk edge
-* the sense node needs most of the high half to settle after a whole-cell step, and a first stage
-* left limiting by that step recovers too slowly, so its outputs are shorted until the delay runs out
-* the delay is an rc of the same kinds as the stage load, so it tracks the stage over corners
+* the outputs are shorted until the sense node has settled from a whole-cell step, because the stage
+* would otherwise still be recovering from limiting at the falling edge. The rc tracks the stage load.
 xdelayres clk clk_slow vss sky130_fd_pr__res_high_po w=0.5 l=500 $ 270 ns at tt, 340 ns at ss
 xdelaycap clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xdelayreset clk_slow latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
