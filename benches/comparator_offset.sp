@@ -57,7 +57,7 @@ destroy all
 
 * decision threshold by bisection, one fresh transient for each trial
 * the second falling edge decides, so the first cycle clears the state of the operating point
-* at the default reltol of 1e-3 the latch decides wrongly even at 1.5 mV on the input
+* the bisection needs decisions on microvolts, which the default reltol of 1e-3 does not follow
 option method=gear reltol=1e-5 vntol=1e-8
 let low = preamp_offset - 3m
 let high = preamp_offset + 3m
