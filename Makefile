@@ -2,8 +2,10 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-# every run that holds the core peaks at 3.9 to 4.4 GB, so five fit in 24 GB
-JOBS ?= 5
+# a run that holds the core peaks near 3 GB and a trim sequence near 4 GB, so six fit
+# in 24 GB with the swap that .ci/run adds as a margin; with five, the sixth sequence
+# would start only when the first ends, past CI's two hours
+JOBS ?= 6
 
 # the crossing on which the whole trim sequence is run after the block benches
 CROSSING ?= ss_low_cold
