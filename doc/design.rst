@@ -8,7 +8,7 @@ Unit array
 
 ``kautrim_array`` holds 1,023 units, each two series nfet_01v8 of w=0.7 l=16.8, because no model bin is longer than 20.2 um. Every device is its own instance, so each draws its own mismatch sample. The unit runs at about 0.24 V overdrive and 125 nA at 27 C. The kit's mismatch model gives a unit sigma of about 0.8 %.
 
-MSB cell k joins 63 units on ``s_k``, the source of its cascode. Its 64th unit has its own drain ``u_k`` and reaches the cell through the cell's trim. Binary bit j joins 2^j units under its own cascode. Each cascode has 1.68 um of width (l = 4 um) per unit of current, so every cascode source, and with it every unit drain, sits at the same voltage. The width is drawn in fingers of 6.72 um, four units each, and bits 0 and 1 keep 1.68 um fingers. The netlist is written by ``tcl/gen_array.tcl``, and ``tests/gen_array.test`` fails when a fresh netlist differs from the committed one, when a device is longer than 20.2 um or when an instance has m above 1. The array is drawn (see the layout chapter in ``doc/layout.rst``), so the netlist carries no estimated wire loads and the benches simulate the extracted array with its own wiring.
+MSB cell k joins 63 units on ``s_k``, the source of its cascode. Its 64th unit has its own drain ``u_k`` and reaches the cell through the cell's trim. Binary bit j joins 2^j units under its own cascode. Each cascode has 1.68 um of width (l = 4 um) per unit of current, so every cascode source, and with it every unit drain, sits at the same voltage. The width is drawn in fingers of 6.72 um, four units each, and bits 0 and 1 keep 1.68 um fingers. The netlist is written by ``tcl/gen_array.tcl``, and ``tests/gen_array.test`` fails when a fresh netlist differs from the committed one, when a device is longer than 20.2 um or when an instance has m above 1. The array is drawn (see Unit array layout), so the netlist carries no estimated wire loads and the benches simulate the extracted array with its own wiring.
 
 Cell trim
 ---------
@@ -23,7 +23,7 @@ Steering switch
 Bias and gain trim
 ------------------
 
-``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 160 - k devices and whose output side holds 128 + k, so the gain (128 + k)/(160 - k) runs from 0.80 at code 0 through 1.00 at code 16 to 1.23 at code 31 in geometric steps of 1.39 to 1.41 %. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout.
+``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 112 + (31 - k) unit devices and whose output side holds 117 + k, so the gain (117 + k)/(143 - k) is one at code 13 and runs from 0.82 of it at code 0 to 1.32 at code 31 in geometric steps of 1.52 to 1.57 %. The range is placed off centre because the string's segment, and with it the trim target, moves further up at ss with low resistance and -40 C (21 %) than down at ff with high resistance and 125 C (17 %), while the unit current at mid gain sits about 3 % low at the cold end. Reset and a blank fuse word still select code 16, the middle of the range, which is 4.7 % above ratio one. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout.
 
 Trim reference
 --------------
@@ -33,14 +33,18 @@ Trim reference
 Comparator
 ----------
 
-``kautrim_comparator`` has an NMOS preamp with resistive loads, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. Every decision sees 500 ns of settling after the rising edge that changed the array.
+``kautrim_comparator`` has two resistor-loaded NMOS gain stages, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. The gain ahead of the latch is about 75 at tt (38 at ff, 136 at ss), and the latch pair is w=8 l=1 with a weak tail, so the latch's own offset refers 0.069 mV sigma to the input. The outputs of the first stage are shorted after every rising edge of CLK and released by an RC delay of the same kinds of parts 225 to 340 ns later, when the sense node has settled from a whole-cell step, so the slow filter poles that hold the noise down never have to recover from limiting. At DC the short is open whatever the clock level, so the DC search reads the first stage as before. Every decision sees 500 ns of settling after the rising edge that changed the array.
 
 Trim logic
 ----------
 
-``rtl/kautrim_ctrl.sv`` decodes the code, multiplexes FUSE in normal mode and runs the trim sequence in trim mode. TRIM low resets the logic at once, and the reset is released through two flops on CLK. The gain is searched by successive approximation on cell 0 held at code 4, with 3 clocks for bits 4, 1 and 0 and 5 clocks for bits 3 and 2, then each cell is searched at one clock a bit. The mean cell code, rounded half up, is moved back to 8, and DONE rises 90 clocks after TRIM with TRIM_ERR when a search ended at an end code. In ngspice the logic runs in d_cosim on Icarus behind ``rtl/kautrim_ctrl_cosim.sv``, and ``spice/kautrim_logic.spice`` drives every output through a kit buffer (sky130_fd_sc_hd__buf_1).
+``rtl/kautrim_ctrl.sv`` decodes the code, multiplexes FUSE in normal mode and runs the trim sequence in trim mode. TRIM low resets the logic at once, and the reset is released through two flops on CLK. TRIM must be low while VDD ramps and for two clock periods before it rises, and the production procedure holds it so. A state outside the sequence (codes 6 and 7) returns to the start on the next clock. The gain is searched by successive approximation on cell 0 held at code 4, with 3 clocks for bits 4, 1 and 0 and 5 clocks for bits 3 and 2, then each cell is searched at one clock a bit. The mean cell code, rounded half up, is moved back to 8, and DONE rises 90 clocks after TRIM with TRIM_ERR when a search ended at an end code or a cell code had to be clamped to 0 or 15 by that shift. In ngspice the logic runs in d_cosim on Icarus behind ``rtl/kautrim_ctrl_cosim.sv``, and ``spice/kautrim_logic.spice`` drives every output through a kit buffer (sky130_fd_sc_hd__buf_1).
 
 Verification
 ------------
 
-Every row of the specification and of the project's own configuration is held by ``signoff run signoff/kautrim.toml`` at tt, ss and ff. Linearity on transistors comes from segment currents, read at each segment's output switch from one operating point at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the preamp's differential output. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it raises TRIM, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM, stops the clock and only then measures the cells, then compares the word with the DC search of the same mismatch sample.
+Every row of the specification and of the project's own configuration is held by ``signoff run signoff/kautrim.toml`` at tt, ss and ff, and the drawn array's own figures by ``signoff run signoff/kautrim_array.toml``. Every bench that holds the array simulates its extracted netlist. That netlist is Magic's flat extraction with wiring capacitance, less the 330 dummy units, whose every terminal is on VSS, and with the fingers of each cascode joined into one device of nf fingers as the schematic writes them (``tcl/extracted_netlist.tcl``). It holds the schematic's 2,067 devices against 2,634 in the raw extraction, so a run that holds the core carries 567 fewer device models, about 0.8 MB each. The dummies carry no current, and the joined fingers describe each cascode as the schematic does, with one mismatch draw for the whole device.
+
+Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the first stage's differential output. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. It then holds IOUT at 0.6 V and at 1.2 V through 100 Ohm, steps CODE through zero, each binary bit alone and each thermometer step, and takes from those 22 currents the cell spread and that word's own INL and DNL. Last it compares the word with the DC search of the same mismatch sample.
+
+The crossings of the specification's ranges that the three corners leave out are run outside CI by ``make crossings`` with ``crossings/kautrim_crossings.toml``, and the gain range is held at them in CI by the ``gain_crossing`` bench, which rewrites the model header to the kit's own files for each crossing.

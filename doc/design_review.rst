@@ -66,7 +66,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - The rows that the specification sets on the extracted array were planned on the hand-written netlist. A source plane 1 mV higher under the binary bits costs 0.63 LSB at every segment boundary, which no trim removes.
      - medium
      - ``trim_inl`` and ``compliance`` must instantiate the extracted array, with wire resistance, and fail when that netlist is missing.
-     - Not built yet: the array layout and its extraction are pending, and both rows stay pending on the schematic until then.
+     - Every bench that holds the array simulates its extracted netlist, and signoff fails a run whose layout cannot be extracted. Magic's resistance extraction did not finish on the array, so the source plane's drop is bounded by hand at 5.1 uV against the 0.1 mV budget, and the wire resistance stays a 'tool:' row in ``signoff/pending``.
    * - C3
      - With a 0.8 us gate line, the 8-step gain trial is judged 2.5 us after its change with a third of a step still missing. The gain can land one code high, and a healthy cell then needs a code below 0, so TRIM_ERR rejects a good macro.
      - medium
@@ -90,8 +90,8 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L1
      - The StrongARM pair (w=4 l=0.5, about 5 mV sigma) sits behind a preamp gain of 5 to 12, so its offset refers about one trim step (0.59 mV) to the input. The DC search decides on the preamp's sign alone, so its words differ from the sequence's in 2 to 13 fields.
      - medium
-     - LATCH_FIX
-     - LATCH_RUN
+     - A second gain stage ahead of the latch (gain about 75 at tt) and a w=8 l=1 latch pair with a weak tail. The latch's own offset refers 0.069 mV sigma to the input over 8 samples. The words may still differ by one code at cells that sit within about 0.1 mV of a threshold, so the row stays listed.
+     - ``comparator_offset`` (rows ``comparator_latch_offset`` and ``comparator_input_offset``); ``trim_sequence`` (row ``sequence_word``, a listed miss).
    * - L2
      - The 16-sample INL rows use words from a DC model of the search, and no figure showed the INL of the word that the macro finds itself.
      - medium
@@ -100,8 +100,8 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L3
      - The comparator bench fed the sense node from an ideal current source and loaded the gate line with a plain capacitor, and ``bias_loop`` held the cascode drains with 0 V sources.
      - medium
-     - STANDIN_FIX
-     - STANDIN_RUN
+     - The comparator bench runs on ``kautrim_core`` with the real cell, cascode, switch, array, tap, clock buffer and bias, and sets plus and minus 0.3 mV by stepping VREF from its measured balance. ``bias_loop`` runs on the core in normal mode, every segment steered through its switch into the regulator node (2 kOhm to 1.0 V with 10 pF).
+     - ``comparator`` (row ``comparator_resolve``, ss); ``bias_loop`` (rows ``bias_stability`` and ``gate_tau``).
    * - L4
      - Normalisation clamped a code without raising TRIM_ERR (14 cells at code 5 and one at 14 give a mean of 6 and a clamped 16). States 6 and 7 hung, and with TRIM high at power-up a FINISHED state would raise DONE with a random word.
      - medium
@@ -110,23 +110,23 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L5
      - The comparator noise, estimated from .noise, was 104 to 141 uV against 100 uV.
      - low
-     - NOISE_FIX
+     - The second stage lets the first stage's filter poles be slower without failing the 0.3 mV decision after a whole-cell step, because the first stage is shorted after every rising edge until the sense node has settled. The estimate is 65 uV at tt, 52 uV at ss and 85 uV at ff.
      - ``comparator`` (row ``comparator_noise``).
    * - L6
      - On a 2.0 GHz host a trim_inl run took 580 to 670 s against 245 to 265 s where it was timed, so trim_sequence passed its 25-minute limit and the whole CI took about three hours.
      - high
-     - TIME_FIX
+     - The trim sequence measures its word in 44 windows of 1 us, the whole-macro transients keep no event nodes, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and six simulations run at a time so that all six trim sequences start in one wave. Two further cuts were tried and dropped (see the note on the DC search as one sweep and device bypass).
      - CI's wall time and each bench's time in the README, with the host-speed figure.
    * - L7
      - Each core run takes about 3 GB and a sequence about 4 GB, and one run was killed by the OOM killer.
      - medium
-     - MEMORY_FIX
+     - Peak memory measured in the whole CI run, six simulations at a time, and a swap file made by ``.ci/run`` as a margin.
      - README.
    * - L8
      - Magic extracts every cascode finger as a device, so 1,023 fingers of 1.68 um and a ring of dummies would add about 1,330 instances to every run that holds the array.
      - high
      - Cascode fingers of 6.72 um (four units each) with 1.68 um fingers only where a bit needs them, and dummies with every terminal on VSS.
-     - DEVICES_RUN
+     - Magic's extraction holds 2,634 devices against the schematic's 2,067 (258 cascode fingers and 330 dummies). The simulated netlist leaves out the shorted dummies and joins each cascode's fingers, so it holds 2,067.
    * - L9
      - ``unit_match`` read unit currents through device probes of the schematic, which the extracted netlist renames, so it would stop once the array is drawn.
      - medium
@@ -150,5 +150,5 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L13
      - At ss transistors, low resistance, -40 C and 1.7 V the segment is 7.74 kOhm against 9.39 kOhm typical, so the target rises 21 % and the gain search ended at code 31 in both samples of a DC search. At ff, high resistance, 125 C it landed at codes 6 and 7.
      - high
-     - GAIN_FIX
-     - GAIN_RUN
+     - The trim mirror holds 117 + k output and 112 + (31 - k) input units, so the gain is one at code 13 and runs from 0.82 to 1.32 of it in steps of 1.52 to 1.57 %. The cell trim (-1.56 % to +1.37 %) still spans one step plus the cell spread.
+     - ``gain_trim`` (rows ``gain_step_min``, ``gain_step_max``, ``gain_range_low``, ``gain_range_high``); ``gain_crossing`` (rows ``gain_crossing_low`` and ``gain_crossing_high``, 4.5 % of room or more at each crossing). At ff and 125 C the low-end room holds only because the sense node leaks, which is listed in ``signoff/pending``.
