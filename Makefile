@@ -55,10 +55,10 @@ sequence: all
 
 # outside CI: each block's shortest bench at the crossings, then the whole sequence at one of them
 crossings: all
-	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_cell gain_trim bias_loop comparator compliance settle \
-		-j $(JOBS) --out $(BUILD)/crossings/blocks
-	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_sequence --corner $(CROSSING) --samples 2 \
-		-j 2 --out $(BUILD)/crossings/sequence
+	$(SIGNOFF) sim crossings/kautrim_crossings.toml unit_match trim_cell compliance settle gain_trim bias_loop \
+		comparator_offset -j $(JOBS) --out $(BUILD)/crossings/blocks
+	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_sequence --corner $(CROSSING) \
+		--out $(BUILD)/crossings/sequence
 
 clean:
 	rm -rf $(BUILD)

@@ -1,29 +1,9 @@
 # the simulated netlist of the drawn array: Magic's flat extraction with its
 # shorted dummies left out and the fingers of each cascode joined into one
 # device with nf fingers, as the schematic writes them
+source [file join [file dirname [info script]] gen_array.tcl]
+
 namespace eval kautrim::extracted {}
-
-proc kautrim::extracted::read_lines {path} {
-    if {![file readable $path]} {
-        error "extracted: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "extracted: $path continues a line before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
 
 # a spice number with its scale suffix
 proc kautrim::extracted::value {text} {
@@ -75,7 +55,7 @@ proc kautrim::extracted::simplify {path ground} {
     set inside 0
     set devices 0
 
-    foreach line [read_lines $path] {
+    foreach line [kautrim::array::logical_lines $path] {
         if {[regexp -nocase {^\.subckt\s} $line]} {
             set inside 1
             lappend header $line
