@@ -188,8 +188,6 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 
 .control
 save i(vload)
-* event nodes of the logic are not kept
-esave none
 tran 50n 210.000u
 linearize i(vload)
 let current = i(vload)

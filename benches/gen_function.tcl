@@ -135,8 +135,6 @@ puts $output $line
 
 puts $output "\n.control"
 puts $output "save i(vload)"
-puts $output "* event nodes of the logic are not kept"
-puts $output "esave none"
 puts $output [format "tran 50n %.3fu" $time]
 
 # a uniform grid, so that each sample is an index and no measure prints it

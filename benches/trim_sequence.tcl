@@ -63,9 +63,6 @@ set saved {i(vload) v(done) v(trim_err)}
 for {set bit 0} {$bit < 65} {incr bit} { lappend saved v(word$bit) }
 {*}$tester send "save [join $saved]"
 
-# event nodes of the logic are not kept either
-{*}$tester send "esave none"
-
 if {[catch {kautrim::production::run $tester [file join $folder fuse_map.txt]} result]} {
     puts "production: $result"
     if {[regexp {after (\d+) clocks} $result -> clocks]} {
