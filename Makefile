@@ -2,10 +2,10 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-# a run that holds the core peaks near 3 GB and a trim sequence near 4 GB, so six fit
-# in 24 GB with the swap that .ci/run adds as a margin; with five, the sixth sequence
-# would start only when the first ends, past CI's two hours
-JOBS ?= 6
+# a run that holds the core peaks near 3.1 GB and a trim sequence near 3.5 GB, so seven
+# fit in 24 GB with the swap that .ci/run adds as a margin: the six sequences start in
+# one wave and the seventh slot works through the short benches meanwhile
+JOBS ?= 7
 
 # the crossing on which the whole trim sequence is run after the block benches
 CROSSING ?= ss_low_cold
