@@ -74,6 +74,6 @@ Extracted in all                 2,634
 Schematic instances              2,067
 ===============================  ==========
 
-LVS merges the parallel cascode fingers and drops the shorted dummies, and it matches every unit device one by one, because every unit has its own middle node (netgen reports 2,121 devices on each side, the 2,046 units among them, and a unique match). In an operating point of the array with its bias block at tt, the dummies raised the Newton iterations from 29 to 172.
+LVS merges the parallel cascode fingers and drops the shorted dummies, and it matches every unit device one by one, because every unit has its own middle node (signoff's LVS reports 2,067 devices and 54 ports matched, and netgen a unique match of 2,121 elements on each side, the ports counted as elements, with parallel merging off). In an operating point of the array with its bias block at tt, the dummies raised the Newton iterations from 29 to 172.
 
 The macro's benches therefore simulate a netlist made from this extraction by ``tcl/extracted_netlist.tcl`` (``make`` writes it to ``build/extracted/kautrim_array_simulated.spice``): the 330 dummies, whose four terminals are all on VSS, are left out, and the fingers of each cascode, which share their drain, gate and source, are joined into one device of nf fingers with their diffusion areas and perimeters summed. It keeps every unit device and every wiring capacitor of the extraction, and holds 2,067 devices, as the schematic does. The array's own configuration simulates Magic's extraction unchanged.

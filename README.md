@@ -21,9 +21,9 @@ Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It prog
   VREF -> kautrim_ladder (16-segment string, tap 12; 4-segment sense resistor) --> kautrim_comparator
 ```
 
-The array holds 15 thermometer MSB cells of 64 units and six binary bits. A unit is two series 0.7/16.8 um nfet_01v8 devices, each its own instance, so that every device draws its own mismatch sample. Each cell and bit has one cascode and one differential switch pair that steers its current to IOUT or to the DUMP bus. The 64th unit of each MSB cell and three fractions of a unit (1/2, 1/4 and 1/8) always conduct and are steered either into the cell or to a bypass, which gives each cell a 4-bit trim in steps of 1/8 LSB from -1 to +7/8 LSB. The bias is a wide-swing cascode mirror from IREF with a geometric 5-bit gain trim of 1.4 % a step, from 0.80 to 1.23 of nominal.
+The array holds 15 thermometer MSB cells of 64 units and six binary bits. A unit is two series 0.7/16.8 um nfet_01v8 devices, each its own instance, so that every device draws its own mismatch sample. Each cell and bit has one cascode and one differential switch pair that steers its current to IOUT or to the DUMP bus. The 64th unit of each MSB cell and three fractions of a unit (1/2, 1/4 and 1/8) always conduct and are steered either into the cell or to a bypass, which gives each cell a 4-bit trim in steps of 1/8 LSB from -1 to +7/8 LSB. The bias is a wide-swing cascode mirror from IREF with a geometric 5-bit gain trim of about 1.55 % a step, from 0.82 to 1.32 of the ratio-one code 13, so that the trim reaches the string's target at every crossing of the process, resistor, supply and temperature ranges. The array is drawn (see Layout below) and every bench that holds it simulates its extraction.
 
-In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test is steered to DUMP and all others to IOUT. The comparator compares the sense node, four string segments below VREF, with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain first with cell 0 at code 4, then each cell, normalises the word so that the mean cell code is 8, and raises DONE after 90 clocks of the 1 MHz clock, with TRIM_ERR when a search ended at an end code. The block designs are described in [doc/design.rst](doc/design.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures](doc/failures).
+In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test is steered to DUMP and all others to IOUT. The comparator compares the sense node, four string segments below VREF, with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain first with cell 0 at code 4, then each cell, normalises the word so that the mean cell code is 8, and raises DONE after 90 clocks of the 1 MHz clock, with TRIM_ERR when a search ended at an end code or the normalisation had to clamp a cell code. The block designs are described in [doc/design.rst](doc/design.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures](doc/failures).
 
 ## Pins
 
@@ -33,15 +33,23 @@ In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test
 | IREF | in | reference current, 8 uA nominal, sunk by the macro |
 | VREF | in | trim string reference, 1.2 V nominal, loaded only in trim mode |
 | CLK | in | 1 MHz, used only in trim mode |
-| TRIM | in | high selects trim mode; low resets the trim logic and selects FUSE |
+| TRIM | in | high selects trim mode; low resets the trim logic and selects FUSE. TRIM must be low while VDD ramps and for two clock periods before it rises |
 | FUSE[64:0] | in | fuse word, applied in normal mode |
 | IOUT | out | sink current, compliance 0.6 to 1.2 V |
 | TRIM_WORD[64:0] | out | trim word, valid when DONE is high |
 | DONE | out | trim finished |
-| TRIM_ERR | out | a search ended at an end code, so the word must be rejected |
+| TRIM_ERR | out | a search ended at an end code or a cell code was clamped, so the word must be rejected |
 | VDD, VSS | supply | 1.7 to 1.95 V |
 
-Bits 4:0 of the word hold the gain code and bits 5+4k+3:5+4k the code of MSB cell k. Gain bit 4 and bit 3 of every cell code are stored inverted, so a blank word (all zeros) decodes to mid gain and every cell at code 8.
+Bits 4:0 of the word hold the gain code and bits 5+4k+3:5+4k the code of MSB cell k. Gain bit 4 and bit 3 of every cell code are stored inverted, so a blank word (all zeros) decodes to mid gain (code 16, 4.7 % above the ratio-one code 13) and every cell at code 8.
+
+## Layout
+
+![kautrim_array layout](doc/kautrim_array.png)
+
+The unit array with its 21 cascodes is drawn by one Magic script, `layout/kautrim_array.tcl`, over the kit's nfet_01v8 generator (details in [doc/layout.rst](doc/layout.rst)). Its 2,046 unit devices sit in 64 columns by 16 rows inside a ring of dummies, each MSB cell spread in a common-centroid pattern about the array centre and the binary bits in mirror pairs. The cascodes stand in a column beside the array in fingers of 6.72 um. `signoff/kautrim_array.toml` signs the drawn array off by itself: DRC in the kit's KLayout deck and in Magic's full rules, LVS with every unit device matched one by one, extraction of the wiring capacitance, and the unit-current sigma over four mismatch samples on the extracted netlist. Magic's resistance extraction did not finish on this cell, so the source plane's drop is bounded by hand (5.1 uV at full scale against a budget of 0.1 mV) and the wire resistance stands as a 'tool:' row in [signoff/pending](signoff/pending).
+
+The macro's benches simulate a netlist made from Magic's extraction, with the 330 shorted dummies left out and each cascode's fingers joined into one device, so it holds the schematic's 2,067 devices and all the extracted wiring capacitance.
 
 ## Results
 
@@ -110,7 +118,7 @@ and prints the clock count, the trim word, the cell spread measured through the 
 
     make check
 
-which runs the tcltest suite and then `signoff run signoff/kautrim.toml` whole.
+which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, six simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI.
 
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
@@ -122,6 +130,8 @@ which runs the tcltest suite and then `signoff run signoff/kautrim.toml` whole.
 | rtl | the trim logic and its d_cosim wrapper |
 | benches | ngspice decks and Tcl command benches, one for every row |
 | tcl | measurement code, the trim search, the production procedure and the array generator |
-| tests | tcltest suites; tests/cases holds inputs that the tests write or read |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | tcltest suites and an Icarus bench of the logic's states; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| signoff | the two configurations, the locked limits and the pending list |
+| layout | the Magic script that draws the array, its make rules and its plot script |
+| crossings | the configuration that runs the block benches at the crossings of the ranges |
 | doc | design notes, the review table and the design failures |
