@@ -53,60 +53,58 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures come from one whole `signoff run signoff/kautrim.toml` through `.ci/run`, on commit 3cf59ec in a fresh clone (2026-12-20), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). Every figure is from the schematic: no block is drawn yet, so nothing is extracted, and the Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written, so the rows marked "not reported" have no figure from that run yet; the verdict of the run is not known here. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
-| INL after trim, 16 samples, tt | 0.5 LSB | 0.29 LSB | sample 2 (on the hand-written array, not the extracted one) |
-| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.37 LSB | sample 6 |
-| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.27 LSB | ss, -40 C |
-| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.22 LSB | ff, -40 C |
-| full-scale shift, IOUT 0.6 to 1.2 V, ss | 62.5 nA | 2.6 nA | ss (on the hand-written array) |
-| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.17 us | ss |
-| trim sequence length, whole macro | 100 clocks | 90 clocks | every corner and sample |
-| cell spread after the sequence, through the FUSE pins | 0.25 LSB | 0.076 LSB | ff sample 1 |
-| supply power, normal mode, full scale, tt | 0.2 mW | 0.063 mW | tt (0.29 mW at code 0, from the same bench) |
-| code walk, whole macro with its logic | 0.5 LSB | 0.21 LSB | ff (0.13 LSB at tt) |
-| phase margin of the bias loop, whole gate line | 60 deg | 64 deg | ss |
+| INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.254 LSB | tt sample 1 (16 runs) |
+| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.302 LSB | tt sample 1 (16 runs) |
+| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.202 LSB | ss temp -40 sample 2 (9 of 16 runs reported) |
+| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (9 of 16 runs reported) |
+| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | not reported |  |
+| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | not reported |  |
+| trim sequence length, whole macro | 100 clocks | not reported |  |
+| cell spread after the sequence, through the FUSE pins | 0.25 LSB | not reported |  |
+| supply power, normal mode, full scale, tt | 0.2 mW | not reported |  |
+| code walk, whole macro with its logic | 0.5 LSB | not reported |  |
+| phase margin of the bias loop, whole gate line | 60 deg | not reported |  |
 
 The project's own rows, from the same run:
 
 | Row | Bound | Figure | Worst at |
 |---|---|---|---|
-| unit current sigma, all 1,023 units, 4 samples | 1.0 % | 0.77 % | tt |
-| gate-line time constant | 0.8 us | 0.26 us | ff |
-| trim-cell error 400 ns after a bit toggles | 0.0625 LSB | 0.032 LSB | ff |
-| trim code step | 0.75 to 1.25 eighths | 0.80 to 1.06 eighths | ss and ff |
-| gain step | 1.2 to 1.6 % | 1.37 to 1.40 % | ss and tt |
-| gain range | 0.80 to 1.23 | 0.802 to 1.227 | ss |
-| comparator, wrong decisions at 0.3 mV in 500 ns, ss | 0 | 0 | ss |
-| comparator noise, estimated from .noise | 100 uV | 141 uV (missed, pending) | ff (92 uV at ss) |
-| cells through FUSE against an asymmetric word | 0.125 LSB | 0.014 LSB | ss |
-| gain through FUSE against an asymmetric word | 0.5 step | 0.11 step | ff |
-| sequence word against the DC search of the same sample | 0 fields | 13 fields (missed, pending) | ff sample 1 |
+| unit current sigma, all 1,023 units, 4 samples, tt | 1.0 % | not reported |  |
+| gate-line time constant | 0.8 us | not reported |  |
+| trim-cell error 400 ns after a bit toggles | 0.0625 LSB | not reported |  |
+| trim code step, smallest | 0.75 eighths | not reported |  |
+| trim code step, largest | 1.25 eighths | not reported |  |
+| gain step, smallest | 1.2 % | not reported |  |
+| gain step, largest | 1.6 % | not reported |  |
+| gain at code 0 against code 16 | 0.805 | not reported |  |
+| gain at code 31 against code 16 | 1.25 | not reported |  |
+| room below the target at the fast hot crossings | 4.5 % | not reported |  |
+| room above the target at the slow cold crossing | 4.5 % | not reported |  |
+| comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | not reported |  |
+| comparator noise, estimated from .noise | 100 uV | not reported |  |
+| cells through FUSE against an asymmetric word | 0.125 LSB | not reported |  |
+| gain through FUSE against an asymmetric word | 0.5 step | not reported |  |
+| INL of the sequence's own word through FUSE | 0.5 LSB | not reported |  |
+| DNL of the sequence's own word through FUSE | 0.5 LSB | not reported |  |
+| sequence word against the DC search of the same sample | 0 fields | not reported |  |
 
-The trim lowers INL in 14 of the 16 typical samples and raises it in the other two, by 0.09 LSB at most (sample 2, 0.20 to 0.29 LSB, and sample 9, 0.20 to 0.26 LSB). With a unit sigma of 0.77 % the untrimmed array already sits inside the limit at tt, and the trim's step errors and the rounding of its normalisation are of the same size as what it removes in those samples. The last two rows of the second table are misses that stand in [signoff/pending](signoff/pending) with their reasons, beside every part of the specification that is not built yet.
+The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 LSB) and lowers it in the other fifteen. The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. Two findings of this work are open there as well: at ff and 125 C the sense node leaks, so the trim aims the cells and the gain 4.5 to 7.4 % high there, and Magic's resistance extraction of the array did not finish.
 
-### Run times
+### Run time and memory
 
-The whole `.ci/run` took 3,701 s (62 min) on 8 cores with five simulations at a time, for about 300 CPU-minutes of simulation. That is over the 45 minutes aimed at. Every simulation that holds the array takes 3 to 4.5 GB, because the kit's models alone take about 3 GB for this macro, and five trim sequences at once left 3 GB of the machine's 24 GB free. The Makefile therefore runs four at a time. That setting has not been timed as a whole run, and it should take about 75 to 80 minutes. On a 2-core machine the run would take about 2.5 hours, past CI's limit.
+This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences, the function runs and the short benches followed; how far the run had gone when this page was written is given by the rows above that have figures. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
 
-| Bench | Runs | Time per run |
-|---|---|---|
-| trim_sequence | 6 | 1,005 to 1,124 s (the transient about 13 min, the DC search about 3 min) |
-| trim_inl | 16 | 245 to 265 s |
-| trim_temp | 16 | 220 to 260 s |
-| comparator | 3 | 409 to 431 s |
-| function | 3 | 290 to 314 s |
-| bias_loop | 3 | 86 s at ss and ff, 866 s at tt |
-| power, settle | 1 each | 80 s |
-| gain_trim | 3 | 66 to 72 s |
-| trim_cell | 3 | 40 to 43 s |
-| compliance | 1 | 36 s |
-| unit_match | 4 | 14 to 24 s |
+Every DC run of the core peaked at 3.0 to 3.6 GB. Seven at a time filled the machine's 24 GB, so `.ci/run` adds an 8 GB swap file; at most 0.16 GB of it was used in the run. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
 
-One trim_sequence run takes about 17 minutes, over the 15 minutes planned for it. Its transient is paced by the comparator's regeneration at every falling clock edge, and a 100 ns step cap instead of 50 ns saved no time and made a close decision come out wrong, so the step was kept.
-
+| Bench | Runs | Time per run | Peak memory |
+|---|---|---|---|
+| trim_inl | 16 | 702 to 906 s | 3.61 GB |
+| trim_temp | 16 | 20 to 1,004 s | 3.61 GB |
+| array_match (array configuration) | 4 | 29 to 38 s | 2.40 GB |
 
 ## Use
 
