@@ -112,7 +112,7 @@ The main job, the production trim of the whole macro on transistors at the typic
 
     make sequence
 
-and prints the clock count, the trim word, the cell spread measured through the FUSE pins and the comparison with the DC search of the same mismatch sample. The tests, which CI runs, are
+and prints the clock count, the trim word, the cell spread and the INL and DNL of that word measured through the FUSE pins, and the comparison with the DC search of the same mismatch sample. The tests, which CI runs, are
 
     make check
 
