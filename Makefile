@@ -2,9 +2,9 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-# a run that holds the core peaks near 3.1 GB and a trim sequence near 3.5 GB, so seven
-# fit in 24 GB with the swap that .ci/run adds as a margin: the six sequences start in
-# one wave and the seventh slot works through the short benches meanwhile
+# a DC run of the core peaks near 3.6 GB and a trim sequence grows to 4.5 GB, so seven
+# fill 24 GB and lean on the swap that .ci/run adds: the six sequences start in one
+# wave and the seventh slot works through the short benches meanwhile
 JOBS ?= 7
 
 # the crossing on which the whole trim sequence is run after the block benches
