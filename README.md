@@ -53,20 +53,20 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written, so the rows marked "not reported" have no figure from that run yet; the verdict of the run is not known here. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (05:45, past CI's two hours), with its six trim sequences not yet at DONE, so the rows marked "not reported" have no figure from that run and the verdict of the run is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
 | INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.254 LSB | tt sample 1 (16 runs) |
 | INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.302 LSB | tt sample 1 (16 runs) |
-| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.202 LSB | ss temp -40 sample 2 (9 of 16 runs reported) |
-| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (9 of 16 runs reported) |
-| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | not reported |  |
-| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | not reported |  |
+| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.202 LSB | ss temp -40 sample 2 (16 runs) |
+| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (16 runs) |
+| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 1.80 nA | ss (1 run) |
+| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.194 us | ss (1 run) |
 | trim sequence length, whole macro | 100 clocks | not reported |  |
 | cell spread after the sequence, through the FUSE pins | 0.25 LSB | not reported |  |
-| supply power, normal mode, full scale, tt | 0.2 mW | not reported |  |
-| code walk, whole macro with its logic | 0.5 LSB | not reported |  |
+| supply power, normal mode, full scale, tt | 0.2 mW | 0.065 mW | tt (1 run) |
+| code walk, whole macro with its logic | 0.5 LSB | 0.159 LSB | tt (2 of 3 runs reported) |
 | phase margin of the bias loop, whole gate line | 60 deg | not reported |  |
 
 The project's own rows, from the same run:
@@ -86,8 +86,8 @@ The project's own rows, from the same run:
 | room above the target at the slow cold crossing | 4.5 % | not reported |  |
 | comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | not reported |  |
 | comparator noise, estimated from .noise | 100 uV | not reported |  |
-| cells through FUSE against an asymmetric word | 0.125 LSB | not reported |  |
-| gain through FUSE against an asymmetric word | 0.5 step | not reported |  |
+| cells through FUSE against an asymmetric word | 0.125 LSB | 0.015 LSB | tt (2 of 3 runs reported) |
+| gain through FUSE against an asymmetric word | 0.5 step | 0.264 steps | tt (2 of 3 runs reported) |
 | INL of the sequence's own word through FUSE | 0.5 LSB | not reported |  |
 | DNL of the sequence's own word through FUSE | 0.5 LSB | not reported |  |
 | sequence word against the DC search of the same sample | 0 fields | not reported |  |
@@ -96,15 +96,20 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences, the function runs and the short benches followed; how far the run had gone when this page was written is given by the rows above that have figures. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
+This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and had not reached DONE at 05:45 after more than 45 minutes of CPU each, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
 
-Every DC run of the core peaked at 3.0 to 3.6 GB. Seven at a time filled the machine's 24 GB, so `.ci/run` adds an 8 GB swap file; at most 0.16 GB of it was used in the run. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
+Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.7 GB. With six sequences and one more run at a time the machine's 24 GB was full and the run's 8 GB swap file held 7.6 GB, of pages that were not touched again (no paging in or out showed while it grew). A second swap file of 8 GB was added by hand at 05:21 so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
 
 | Bench | Runs | Time per run | Peak memory |
 |---|---|---|---|
-| trim_inl | 16 | 702 to 906 s | 3.61 GB |
-| trim_temp | 16 | 20 to 1,004 s | 3.61 GB |
-| array_match (array configuration) | 4 | 29 to 38 s | 2.40 GB |
+| compliance | 1 finished | 149 s | 3.11 GB |
+| function | 2 finished, 1 still running | 909 to 948 s | 3.11 GB |
+| power | 1 finished | 257 s | 3.11 GB |
+| settle | 1 finished | 334 s | 3.11 GB |
+| trim_inl | 16 finished | 702 to 906 s | 3.61 GB |
+| trim_sequence | 0 finished, 6 still running | none finished | 4.71 GB |
+| trim_temp | 16 finished | 570 to 1,004 s | 3.61 GB |
+| array_match (array configuration) | 4 finished | 29 to 38 s | 2.40 GB |
 
 ## Use
 
@@ -116,7 +121,7 @@ and prints the clock count, the trim word, the cell spread and the INL and DNL o
 
     make check
 
-which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, six simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI.
+which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, seven simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI.
 
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
