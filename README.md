@@ -53,7 +53,7 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (05:45, past CI's two hours), with its six trim sequences not yet at DONE, so the rows marked "not reported" have no figure from that run and the verdict of the run is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (05:40, past CI's two hours), with its six trim sequences not yet at DONE, so the rows marked "not reported" have no figure from that run and the verdict of the run is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -96,9 +96,9 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and had not reached DONE at 05:45 after more than 45 minutes of CPU each, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
+This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and had not reached DONE at 05:40 after more than 50 minutes of CPU each, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
 
-Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.7 GB. With six sequences and one more run at a time the machine's 24 GB was full and the run's 8 GB swap file held 7.6 GB, of pages that were not touched again (no paging in or out showed while it grew). A second swap file of 8 GB was added by hand at 05:21 so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
+Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
 
 | Bench | Runs | Time per run | Peak memory |
 |---|---|---|---|
@@ -107,7 +107,7 @@ Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows thro
 | power | 1 finished | 257 s | 3.11 GB |
 | settle | 1 finished | 334 s | 3.11 GB |
 | trim_inl | 16 finished | 702 to 906 s | 3.61 GB |
-| trim_sequence | 0 finished, 6 still running | none finished | 4.71 GB |
+| trim_sequence | 0 finished, 6 still running | none finished | 4.88 GB |
 | trim_temp | 16 finished | 570 to 1,004 s | 3.61 GB |
 | array_match (array configuration) | 4 finished | 29 to 38 s | 2.40 GB |
 
