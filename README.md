@@ -53,7 +53,7 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (05:40, past CI's two hours), with its six trim sequences not yet at DONE, so the rows marked "not reported" have no figure from that run and the verdict of the run is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit f004a38 with an empty HOME, started at 03:42 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (05:40, past CI's two hours), with its six trim sequences still running (tt sample 1 had reached DONE after 90 clocks at 05:45 and was measuring its word), so the rows marked "not reported" have no figure from that run and the verdict of the run is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -63,7 +63,7 @@ All figures below come from one whole `.ci/run` in a fresh clone of commit f004a
 | DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (16 runs) |
 | full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 1.80 nA | ss (1 run) |
 | settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.194 us | ss (1 run) |
-| trim sequence length, whole macro | 100 clocks | not reported |  |
+| trim sequence length, whole macro | 100 clocks | 90 clocks | tt sample 1, the first to reach DONE (1 of 6 runs reported) |
 | cell spread after the sequence, through the FUSE pins | 0.25 LSB | not reported |  |
 | supply power, normal mode, full scale, tt | 0.2 mW | 0.065 mW | tt (1 run) |
 | code walk, whole macro with its logic | 0.5 LSB | 0.159 LSB | tt (2 of 3 runs reported) |
