@@ -98,7 +98,7 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and only the first of them (tt sample 1) had reached DONE by 05:45, after more than 50 minutes of CPU, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list.
 
-Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run.
+Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times the longest of them (trim_sequence, not finished in this run, has 180 minutes against the 54 it had used by 05:45).
 
 | Bench | Runs | Time per run | Peak memory |
 |---|---|---|---|
