@@ -7,8 +7,9 @@ SIGNOFF ?= signoff
 # wave and the seventh slot works through the short benches meanwhile
 JOBS ?= 7
 
-# the crossing on which the whole trim sequence is run after the block benches
-CROSSING ?= ss_low_cold
+# the crossing on which the whole trim sequence is run after the block benches: the one
+# where a block missed a limit in the recorded block runs (settling at ff_high_hot)
+CROSSING ?= ff_high_hot
 
 BUILD := build
 RTL := rtl/kautrim_ctrl.sv rtl/kautrim_ctrl_cosim.sv

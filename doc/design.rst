@@ -47,4 +47,4 @@ Every row of the specification and of the project's own configuration is held by
 
 Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the first stage's differential output. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. It then holds IOUT at 0.6 V and at 1.2 V through 100 Ohm, steps CODE through zero, each binary bit alone and each thermometer step, and takes from those 22 currents the cell spread and that word's own INL and DNL. Last it compares the word with the DC search of the same mismatch sample.
 
-The crossings of the specification's ranges that the three corners leave out are run outside CI by ``make crossings`` with ``crossings/kautrim_crossings.toml``, and the gain range is held at them in CI by the ``gain_crossing`` bench, which rewrites the model header to the kit's own files for each crossing.
+The crossings of the specification's ranges that the three corners leave out are run outside CI by ``make crossings`` with ``crossings/kautrim_crossings.toml``, and the gain range is held at them in CI by the ``gain_crossing`` bench, which rewrites the model header to the kit's own files for each crossing. Their results, failures too, are recorded in the design notes under Crossings of the specification's ranges.

@@ -36,7 +36,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - At ff transistors, high resistance and 125 C the target falls 17 %, past the gain range, and an untrimmed word would come back with DONE and no flag.
      - medium
      - Geometric gain steps of 1.4 % from 0.80 to 1.23, cell 0 at code 4 during the gain search, and TRIM_ERR when a search ends at an end code.
-     - ``gain_trim`` (rows ``gain_step_min`` and ``gain_step_max``); the logic bench case that drives each search to its end is pending; crossing runs of ``trim_sequence`` are pending.
+     - ``gain_trim`` (rows ``gain_step_min`` and ``gain_step_max``); the logic bench case that drives each search to its end is pending; the block benches and one whole trim sequence were run at the crossings outside CI (design notes, Crossings of the specification's ranges).
    * - R6
      - A blank fuse word set every cell to 63 units, so the DAC lost monotonicity at each of the 15 carries.
      - medium
@@ -115,7 +115,7 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L6
      - On a 2.0 GHz host a trim_inl run took 580 to 670 s against 245 to 265 s where it was timed, so trim_sequence passed its 25-minute limit and the whole CI took about three hours.
      - high
-     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list.
+     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list. A second round traced the cost of an operating point to ngspice's HSPICE compatibility, which solves every point of a DC sweep from gmin stepping, and to a warm Newton failure that the comparator's first stage brings into the core; the cause of the second was not found.
      - CI's wall time and each bench's time in the README, with the host-speed figure.
    * - L7
      - Each core run takes about 3 GB and a sequence about 4 GB, and one run was killed by the OOM killer.

@@ -23,3 +23,18 @@ source stepping alone                                  failed, then a transient 
 The second gain stage of the repaired comparator raised an operating point of the core from about 177 to 300 iterations (6.5 s to 8.5 s a point under the same load), which was measured by putting the landed comparator back into the same deck.
 
 signoff starts the runs of a configuration in the order of its rows, the locked file's first, so the 32 DC runs go out before the six trim sequences, whatever the bench order. With five simulations at a time the sixth sequence would start only when the first ended, so the macro's configuration runs seven at a time: the six sequences start in one wave and the seventh slot takes the short benches meanwhile. Seven runs of the core peak near 24 GB, and ``.ci/run`` adds an 8 GB swap file as a margin against the OOM killer.
+
+Second round of attempts
+------------------------
+
+Each of the following was run on this host (host-speed figure 16.2 s at the start of that session) on the DC deck of tt mismatch sample 1, or on the first 18 clocks of the trim sequence at tt, outside signoff. None of them went into a bench.
+
+- Clock held high in the DC deck, so that the latch is reset: 299 and 301 iterations a point, no change.
+- One ``.nodeset`` for each of the 1,875 circuit nodes, taken from a first point: 9 iterations, but 17 s for them (40 s with a second run beside it), and a one-LSB change of the cell under test still failed and took 403 iterations.
+- Parse with ``ngbehavior=hsa``, then source a one-resistor deck with no behaviour set and return with ``setcirc``: under HSPICE compatibility ngspice runs its whole operating-point ladder at every point of a ``.dc`` sweep, and after the switch the points warm-start again. On the core without the comparator a warm point took about 10 iterations against 107 for a cold one, and operating points came out identical to the last printed digit.
+- The same with the comparator in the core: the warm Newton step fails at every point, even for 0.5 mV on the output, and ngspice falls back to gmin stepping, about 300 iterations a point. An ``itl2`` of 1,000 did not converge either.
+- The comparator cut down step by step: the failure stays with the first stage alone, with ideal resistor loads, with ideal pair gates, and with a lone pair on a MOS tail whose gates are all ideal sources and which shares no node with the core but the supply and ground. It goes with an ideal current tail, and the same lone pair converges warm in 3 iterations a point in a deck of its own. With the lone pair in the core, the iteration counts were identical to the last one whether its devices were 20 or 2 um wide and with or without junction areas, so the failure does not come from those devices; it may come from the conditioning of the whole system, which was not examined. The cause was not found.
+- Sparse 1.3 in place of KLU, ``rshunt=1e12``, ``abstol=1e-10`` or ``reltol=1e-4`` on the failing deck: no change.
+- Trim sequence, first 18 clocks: 4,068 timepoints of which 942 rejected, 17,051 Newton iterations, 28 s a clock with four runs at a time, 70 % of it in device loads. An ``itl4`` of 5 or 30 gave the same counts, so the rejected points are truncation-error rejections, not failed Newton steps. ``method=gear`` and a 100 ns ``tstep`` were slower; ``bypass=1`` was 17 % faster and is not used, for the reason above.
+
+So a trim sequence spends about 42 minutes of CPU in its 90 clocks here and an operating point of the core about 300 iterations, and the whole sign-off still needs about twice CI's two hours on eight cores. The way out that these runs point to is a warm-started DC sweep of the search states (the switch of behaviour above), once the Newton failure that the comparator's first stage brings into the core is understood. It stays listed in signoff/pending under ci_time.
