@@ -51,4 +51,16 @@ Trim sequence
 
 The whole sequence ran once at ff_high_hot, the crossing where a block missed a limit (settling) and where the gain range has least room below the target in CI's ``gain_crossing`` rows: ``signoff sim crossings/kautrim_crossings.toml trim_sequence --corner ff_high_hot``, nominal devices, schematic array, started 2026-12-21 at 09:12 UTC.
 
-RESULTS_OF_THE_SEQUENCE
+It passed every figure of the sequence's rows (run ended at 10:15 UTC; its transient used 51 minutes of CPU and its DC search about 10 more, with the whole sign-off started beside it at 10:00):
+
+=================================================  ============  ==================
+Figure                                             Result        Limit
+=================================================  ============  ==================
+clocks from TRIM to DONE                           90            100 or less
+cell spread through FUSE, LSB                      0.0126        0.25 or less
+INL of the word through FUSE, LSB                  0.0248        0.5 or less
+DNL of the word through FUSE, LSB                  0.0130        0.5 or less
+fields differing from the DC search                0             0
+=================================================  ============  ==================
+
+The gain search ended at code 5 of 0 to 31 (ratio one is code 13), every cell at code 8, with TRIM_ERR low, and the cells came out at 7.079 to 7.080 uA through the FUSE pins. With no mismatch every cell sits at code 8, so this run shows that the sequence and the gain range work at the crossing, not the spread of the trim there; the cell codes under mismatch at the crossings are left to the model's long records. The sense-node leak listed as sense_leak in signoff/pending, which moves the target the trim aims at, was measured at ff and 125 C with low resistance; it was not measured at this crossing.
