@@ -53,7 +53,7 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a59e with an empty HOME, started at 10:00 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The circuits and benches are those of the run of 03:42 the same day, and every figure that both runs reported is the same. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration was still running when this page was written (12:31, past CI's two hours), so its verdict is not known and the rows marked "not reported" had no figure yet. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a59e with an empty HOME, started at 10:00 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The circuits and benches are those of the run of 03:42 the same day, and every figure that both runs reported is the same. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration finished its rows at 12:40 (its spec check: 30 of 37 items passed, and the seven that failed are all in the pending list) and was still running its planted fault when this page was written (12:41, past CI's two hours), so its final verdict is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The project's own rows, from the same run:
 | gain at code 31 against code 16 | 1.25 | 1.255 | ss (3 runs) |
 | room below the target at the fast hot crossings | 4.5 % | 6.15 % | 1 run |
 | room above the target at the slow cold crossing | 4.5 % | 5.22 % | 1 run |
-| comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | not reported |  |
+| comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | 0 | ss (1 run) |
 | comparator noise, estimated from .noise | 100 uV | 84.8 uV | ff |
 | comparator latch offset referred to the input, sigma, 8 samples, tt | 0.15 mV | 0.061 mV | sigma of the 8 printed figures |
 | comparator input offset, three sigma, 8 samples, tt | 3 mV | 1.00 mV | three sigma of the 8 printed figures |
@@ -100,7 +100,7 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and only the first of them (tt sample 1) had reached DONE by 05:45, after more than 50 minutes of CPU, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list. A second round of attempts (host-speed 16.2 s and 14.0 s on 2026-12-21, the second with one simulation running beside it) found why an operating point costs so much: under HSPICE compatibility, which the kit's models need here, ngspice solves every point of a DC sweep from gmin stepping, and once that is switched off after the deck is read, DC sweeps of the core warm-start in about 10 iterations a point, but only without the comparator; with it the warm Newton step fails for a cause not yet found. A trim sequence spends about 42 minutes of CPU in its 90 clocks here (about 200 timepoints a clock, a quarter of them rejected on truncation error).
 
-The run of 10:00 named under Results went the same way. The crossing sequence of that morning was still running beside it until 10:15. Its 32 DC runs ran from 10:03 to about 11:05, seven at a time, at 709 to 931 s of CPU each for trim_inl and 549 to 1,084 s for trim_temp; the six trim sequences started between 11:05 and 11:17, every one reached DONE after 90 clocks, their transient sessions used up to 4,195 s of CPU each, and at 12:31 the run was still running its last sequences' DC searches and the comparator bench, past CI's 120 minutes. Memory stood at 23.9 GB used with 0.2 GB in swap at the fullest point sampled.
+The run of 10:00 named under Results went the same way. The crossing sequence of that morning was still running beside it until 10:15. Its 32 DC runs ran from 10:03 to about 11:05, seven at a time, at 709 to 931 s of CPU each for trim_inl and 549 to 1,084 s for trim_temp; the six trim sequences started between 11:05 and 11:17, every one reached DONE after 90 clocks, their transient sessions used up to 4,195 s of CPU each, and the rows were all judged by 12:40, 160 minutes after the start, with the planted fault still to run. Memory stood at 23.9 GB used with 0.2 GB in swap at the fullest point sampled.
 
 Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times the longest of them (trim_sequence, not finished in this run, has 180 minutes against the 54 it had used by 05:45).
 
