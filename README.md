@@ -53,7 +53,7 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a59e with an empty HOME, started at 10:00 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The circuits and benches are those of the run of 03:42 the same day, and every figure that both runs reported is the same. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration finished its rows at 12:40 (its spec check: 30 of 37 items passed, and the seven that failed are all in the pending list) and was still running its planted fault when this page was written (12:41, past CI's two hours), so its final verdict is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names.
+All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a59e with an empty HOME, started at 10:00 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The circuits and benches are those of the run of 03:42 the same day, and every figure that both runs reported is the same. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration finished its rows at 12:40 (its spec check: 30 of 37 items passed, and the seven that failed are all in the pending list) and was still running its planted fault when this page was written (12:41, past CI's two hours), so its final verdict is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated (the cells file in each run folder, read for trim_inl tt sample 1) holds the extracted array, 2,067 devices with Magic's net names, so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -66,7 +66,8 @@ All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a5
 | trim sequence length, whole macro | 100 clocks | 90 clocks | every one of the 6 runs |
 | cell spread after the sequence, through the FUSE pins | 0.25 LSB | 0.0685 LSB | tt sample 1 (6 runs) |
 | supply power, normal mode, full scale, tt | 0.2 mW | 0.065 mW | tt (1 run; 0.303 mW at code 0) |
-| code walk, whole macro with its logic | 0.5 LSB | 0.301 LSB | ff (3 runs) |
+| code walk, whole macro with its logic, tt | 0.5 LSB | 0.159 LSB | tt (1 run) |
+| code walk, whole macro with its logic, every corner | 0.5 LSB | 0.301 LSB | ff (3 runs) |
 | phase margin of the bias loop, whole gate line | 60 deg | 65.8 deg | ss (3 runs) |
 
 The project's own rows, from the same run:
@@ -86,13 +87,13 @@ The project's own rows, from the same run:
 | room above the target at the slow cold crossing | 4.5 % | 5.22 % | 1 run |
 | comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | 0 | ss (1 run) |
 | comparator noise, estimated from .noise | 100 uV | 84.8 uV | ff |
-| comparator latch offset referred to the input, sigma, 8 samples, tt | 0.15 mV | 0.061 mV | sigma of the 8 printed figures |
-| comparator input offset, three sigma, 8 samples, tt | 3 mV | 1.00 mV | three sigma of the 8 printed figures |
+| comparator latch offset referred to the input, sigma, 8 samples, tt | 0.15 mV | 0.069 mV | tt, sigma of 8 samples |
+| comparator input offset, three sigma, 8 samples, tt | 3 mV | 1.40 mV | tt, three sigma of 8 samples |
 | cells through FUSE against an asymmetric word | 0.125 LSB | 0.034 LSB | ff (3 runs) |
 | gain through FUSE against an asymmetric word | 0.5 step | 0.264 steps | tt (3 runs) |
 | INL of the sequence's own word through FUSE | 0.5 LSB | 0.263 LSB | tt sample 1 (6 runs) |
 | DNL of the sequence's own word through FUSE | 0.5 LSB | 0.198 LSB | ff sample 1 (6 runs) |
-| sequence word against the DC search of the same sample | 0 fields | 2 fields (unmet, pending) | tt sample 2 (3 of 6 runs reported) |
+| sequence word against the DC search of the same sample | 0 fields | 2 fields (unmet, pending) | tt sample 2 (6 runs, 4 of them above 0) |
 
 The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 LSB) and lowers it in the other fifteen. The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. Two findings of this work are open there as well: at ff and 125 C the sense node leaks, so the trim aims the cells and the gain 4.5 to 7.4 % high there, and Magic's resistance extraction of the array did not finish.
 
@@ -102,7 +103,7 @@ This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at t
 
 The run of 10:00 named under Results went the same way. The crossing sequence of that morning was still running beside it until 10:15. Its 32 DC runs ran from 10:03 to about 11:05, seven at a time, at 709 to 931 s of CPU each for trim_inl and 549 to 1,084 s for trim_temp; the six trim sequences started between 11:05 and 11:17, every one reached DONE after 90 clocks, their transient sessions used up to 4,195 s of CPU each, and the rows were all judged by 12:40, 160 minutes after the start, with the planted fault still to run. Memory stood at 23.9 GB used with 0.2 GB in swap at the fullest point sampled.
 
-Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times below are ngspice's own, per run, from a process list sampled every 5 s during the run. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times the longest of them (trim_sequence, not finished in this run, has 180 minutes against the 54 it had used by 05:45).
+Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times in the table below are ngspice's own, per run, from a process list sampled every 5 s during the run of 03:42. In the run of 10:00, sampled every 20 s, the longest wall times a run were 85 minutes for trim_sequence (5,107 s of CPU over its two ngspice sessions), 18 for trim_temp, 16 for trim_inl, 15 for function, 8 for comparator and 5 or less for every other bench, and each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times these (215 for trim_sequence, 50 for trim_temp, 45 for trim_inl).
 
 | Bench | Runs | Time per run | Peak memory |
 |---|---|---|---|
