@@ -2,9 +2,10 @@ TCLSH ?= tclsh
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-# a DC run of the core peaks near 3.6 GB and a trim sequence grows to 4.5 GB, so seven
-# fill 24 GB and lean on the swap that .ci/run adds: the six sequences start in one
-# wave and the seventh slot works through the short benches meanwhile
+# a DC run of the core peaks near 3.6 GB and a trim sequence near 3.1 GB, so seven
+# fill most of the 24 GB, with the swap that .ci/run adds as a margin: the six
+# sequences start in one wave and the seventh slot works through the short benches
+# meanwhile
 JOBS ?= 7
 
 # the crossing on which the whole trim sequence is run after the block benches: the one
@@ -14,7 +15,7 @@ CROSSING ?= ff_high_hot
 BUILD := build
 RTL := rtl/kautrim_ctrl.sv rtl/kautrim_ctrl_cosim.sv
 
-.PHONY: all rtl netlists test signoff check sequence crossings clean
+.PHONY: all rtl netlists test signoff check trim-weights sequence crossings clean
 
 all: rtl netlists
 
@@ -50,6 +51,10 @@ signoff: all
 	test $$macro -eq 0 -a $$array_status -eq 0
 
 check: test signoff
+
+# the trim cell's own weighting check, which the planted circuit fault runs
+trim-weights:
+	$(TCLSH) tests/trim_weights.tcl
 
 sequence: all
 	$(SIGNOFF) sim signoff/kautrim.toml trim_sequence --corner tt

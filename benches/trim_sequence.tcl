@@ -61,7 +61,7 @@ set tester [kautrim::ngspice_tester::create $deck -stop $stop -supply $supply]
 # only the measured nodes are kept: a whole-circuit save grows past 4 GB by DONE
 set saved {i(vload) v(done) v(trim_err)}
 for {set bit 0} {$bit < 65} {incr bit} { lappend saved v(word$bit) }
-{*}$tester send "save [join $saved]"
+{*}$tester save {*}$saved
 
 if {[catch {kautrim::production::run $tester [file join $folder fuse_map.txt]} result]} {
     puts "production: $result"

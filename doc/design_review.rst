@@ -50,7 +50,7 @@ The plan was read against the requirements before any circuit existed, by reader
    * - R8
      - The CI estimate left out the planted faults and the array configuration.
      - medium
-     - The sequence transient ends at the cell measurement, only measured nodes are saved, and faults aim at short benches.
+     - The sequence transient ends at the cell measurement, only measured nodes are saved, and faults aim at short benches. The save list did not hold until 2026-12-21: the tester's ``delete all`` also deleted it, so each sequence kept every node of the macro and grew to 4.9 GB; the tester now saves its list again before the transient starts. The planted circuit fault is caught by the trim cell's own weighting check, because as the baseline of a spec-row fault signoff reruns the whole specification.
      - The whole ``signoff run`` in CI, with its wall time in the README.
    * - R9
      - TRIM released the reset at any phase of CLK, so some flops could start an edge late and DONE might never rise.

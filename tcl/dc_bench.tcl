@@ -6,6 +6,8 @@ source [file join [file dirname [info script]] trim_search.tcl]
 namespace eval kautrim::dcbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable levels
+    variable sweeps [dict create]
+    variable temperatures
 }
 
 proc kautrim::dcbench::environment {name} {
@@ -53,10 +55,16 @@ proc kautrim::dcbench::deck {} {
 
     set text "trim search and segment currents on dc points\n"
     append text ".include $header\n.include $netlist\n"
-    append text ".include [file join $root spice kautrim_core.spice]\n"
+    append text ".include [file join [environment SIGNOFF_DIR] kautrim_core_dc.spice]\n"
     append text "xcore [join $ports]\n"
     append text ".include [file join $root benches supplies.spice]\n"
-    append text {.option klu noopiter
+    # a point that does not converge from the last one within itl2 iterations starts again from
+    # gmin stepping; 200 in place of 50 let more of the large steps converge (search of tt
+    # sample 1: 260 s against 306 s)
+    append text {.option klu noopiter itl2=200
+* swept only to step the operating points one after another; it drives nothing else
+vdcstep dcstep 0 0
+rdcstep dcstep 0 1meg
 vclk clk_source 0 0
 rclk clk_source clk 1k
 vout out 0 0.9
@@ -67,20 +75,61 @@ rout out iout 100
     return $text
 }
 
-# an ngspice session on the core in the bench's folder
+# the core with the comparator's inputs on two sources of its own, which the
+# search sets to the solved tap and sense voltages before it reads the first
+# stage. In dc the comparator draws no current from tap and sense (its inputs
+# are gates, and the kit's fet models carry no gate current: igcmod and igbmod
+# are 0), so the operating point is the same; with its inputs on those nodes a
+# warm-started point never converged (design failure note on the run time of
+# the whole sign-off)
+proc kautrim::dcbench::decoupled_core {text} {
+    set from "\nxcomparator tap sense "
+    set first [string first $from $text]
+    if {$first < 0 || [string first $from $text [expr {$first + 1}]] >= 0} {
+        error "dcbench: the core must place its comparator on tap and sense exactly once"
+    }
+    set to "\nvcomparator_inp comparator_inp vss dc 0\nvcomparator_inn comparator_inn vss dc 0"
+    append to "\nxcomparator comparator_inp comparator_inn "
+    return [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+}
+
+# an ngspice session on the core in the bench's folder. The deck is read under
+# HSPICE compatibility, as the kit's models need, and solved without it: under
+# it every point of a sweep starts again from gmin stepping, while without it
+# each point starts from the one before
 proc kautrim::dcbench::open_session {{extra {}}} {
     variable levels
+    variable root
+    variable sweeps
     set folder [environment SIGNOFF_DIR]
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $handle
+
+    set handle [open [file join $root spice kautrim_core.spice]]
+    set core [decoupled_core [read $handle]]
+    close $handle
+    set handle [open [file join $folder kautrim_core_dc.spice] w]
+    puts -nonewline $handle $core
     close $handle
 
     set path [file join $folder dc_points.sp]
     set handle [open $path w]
     puts -nonewline $handle [deck]
     close $handle
+    set reset [file join $folder compatibility_reset.sp]
+    set handle [open $reset w]
+    puts $handle "compatibility reset\nr1 a 0 1k\nv1 a 0 1\n.end"
+    close $handle
 
     set session [kautrim::ngspice_tester::create $path -supply [environment SIGNOFF_VDD]]
+    {*}$session send "unset ngbehavior"
+    {*}$session send "source [file tail $reset]"
+    set reply [{*}$session send "setcirc 2"]
+    if {[string first "trim search and segment currents on dc points" $reply] < 0} {
+        error "dcbench: ngspice did not return to the core's circuit: [string trim $reply]"
+    }
+
     set levels [dict create]
     foreach name [control_names] {
         dict set levels $name 0
@@ -89,8 +138,41 @@ proc kautrim::dcbench::open_session {{extra {}}} {
     foreach switch [switch_names] {
         lappend saved [device_current $switch]
     }
+    dict set sweeps $session [dict create points 0 saved $saved]
     {*}$session send "save [join $saved]"
     return $session
+}
+
+# one more operating point, started from the last one: the points are those of
+# one long dc sweep of vdcstep, paused after each so that the sources can be set
+# for the next. A new sweep starts with two points at the same state, the first
+# from gmin stepping, so that every value read is a vector of two or more
+proc kautrim::dcbench::step {session} {
+    variable sweeps
+    set points [dict get $sweeps $session points]
+
+    # delete all removes the saved vectors with the stops, and a sweep keeps the
+    # vectors that were saved when it started, so they are saved again before it
+    {*}$session send "delete all"
+    if {$points == 0} {
+        set target 2
+        set command "dc vdcstep 0 1e6 1"
+        {*}$session send "save [join [dict get $sweeps $session saved]]"
+    } else {
+        set target [expr {$points + 1}]
+        set command resume
+    }
+    {*}$session send "stop after $target"
+    set reply [{*}$session analyse $command]
+    if {![regexp {simulation interrupted} $reply]} {
+        error "dcbench: the stepped sweep did not pause at point $target: [string trim $reply]"
+    }
+    dict set sweeps $session points $target
+}
+
+# the value of an expression at the last point of the stepped sweep
+proc kautrim::dcbench::last_value {session expression} {
+    return [{*}$session measure $expression]
 }
 
 proc kautrim::dcbench::switch_names {} {
@@ -103,8 +185,16 @@ proc kautrim::dcbench::device_current {switch} {
     return "@m.xcore.$switch.xout.msky130_fd_pr__nfet_01v8\[id\]"
 }
 
+# a new temperature takes effect at the start of an analysis, so the stepped sweep starts again
 proc kautrim::dcbench::temperature {session degrees} {
+    variable sweeps
+    variable temperatures
+    if {[info exists temperatures($session)] && $temperatures($session) == $degrees} {
+        return
+    }
     {*}$session send "option temp=$degrees"
+    set temperatures($session) $degrees
+    dict set sweeps $session points 0
 }
 
 # drive the control pins, altering only those that change
@@ -150,8 +240,28 @@ proc kautrim::dcbench::decide {session gain cell code} {
         dict set wanted steer$index [expr {$index != $cell}]
     }
     apply $session $wanted
-    {*}$session analyse op
-    set sign [point_value $session "v(xcore.xcomparator.prep) - v(xcore.xcomparator.pren)" ""]
+    step $session
+    set inputs {}
+    foreach node {tap sense} {
+        lappend inputs [last_value $session v(xcore.$node)]
+    }
+
+    # the comparator's inputs to the tap and sense just solved, then its first stage again;
+    # the core does not move, which is checked to a microvolt
+    foreach source {vcomparator_inp vcomparator_inn} volts $inputs {
+        set reply [{*}$session send "alter v.xcore.$source dc = $volts"]
+        if {[string trim $reply] ne ""} {
+            error "dcbench: ngspice refused to set $source: [string trim $reply]"
+        }
+    }
+    step $session
+    foreach node {tap sense} volts $inputs {
+        set moved [expr {[last_value $session v(xcore.$node)] - $volts}]
+        if {abs($moved) > 1e-6} {
+            error "dcbench: $node moved by [format %.3g $moved] V when the comparator's inputs were set"
+        }
+    }
+    set sign [last_value $session "v(xcore.xcomparator.prep) - v(xcore.xcomparator.pren)"]
     return [expr {$sign > 0 ? 1 : 0}]
 }
 
@@ -164,35 +274,42 @@ proc kautrim::dcbench::search {session} {
 proc kautrim::dcbench::segments {session gain codes volts_list} {
     set wanted [word_levels $gain $codes]
     dict set wanted sense_en 0
-    set sweep "dc vout [join $volts_list] [expr {[lindex $volts_list 1] - [lindex $volts_list 0]}]"
-    if {[llength $volts_list] != 2} {
-        error "dcbench: segments takes two output voltages"
-    }
 
     for {set index 0} {$index < 21} {incr index} {
         dict set wanted steer$index 0
     }
     apply $session $wanted
-    {*}$session analyse $sweep
     set zero {}
-    foreach point {0 1} {
-        lappend zero [expr {-[point_value $session "i(vout)" $point]}]
+    foreach volts $volts_list {
+        output $session $volts
+        step $session
+        lappend zero [expr {-[last_value $session "i(vout)"]}]
     }
 
     for {set index 0} {$index < 21} {incr index} {
         dict set wanted steer$index 1
     }
     apply $session $wanted
-    {*}$session analyse $sweep
     set result [dict create]
-    foreach point {0 1} volts $volts_list {
+    foreach volts $volts_list level $zero {
+        output $session $volts
+        step $session
         set currents {}
         foreach switch [switch_names] {
-            lappend currents [point_value $session [device_current $switch] $point]
+            lappend currents [last_value $session [device_current $switch]]
         }
-        dict set result $volts [list [lindex $zero $point] [lrange $currents 0 14] [lrange $currents 15 20]]
+        dict set result $volts [list $level [lrange $currents 0 14] [lrange $currents 15 20]]
     }
+    output $session 0.9
     return $result
+}
+
+# the output held at a voltage through the bench's 100 Ohm
+proc kautrim::dcbench::output {session volts} {
+    set reply [{*}$session send "alter vout dc = $volts"]
+    if {[string trim $reply] ne ""} {
+        error "dcbench: ngspice refused to set vout: [string trim $reply]"
+    }
 }
 
 # a value of an operating point (no index) or of one point of a sweep

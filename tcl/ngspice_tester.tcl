@@ -58,7 +58,7 @@ proc kautrim::ngspice_tester::create {deck args} {
 
     set tester tester[incr count]
     set testers($tester) [dict create channel $channel options $options \
-        now 0.0 started 0 clock_on 0 marker 0]
+        now 0.0 started 0 clock_on 0 marker 0 saves {}]
     talk $tester "set width=1000"
     return [list kautrim::ngspice_tester::call $tester]
 }
@@ -166,6 +166,14 @@ proc kautrim::ngspice_tester::call {tester subcommand args} {
             dict set testers($tester) started 1
             return $reply
         }
+        save {
+            # kept, because delete all also removes the saved vectors, and sent again before the transient starts
+            if {[llength $args] == 0} {
+                error "save: needs the vectors to keep"
+            }
+            dict lappend testers($tester) saves {*}$args
+            return [talk $tester "save [join $args]"]
+        }
         send {
             return [talk $tester [join $args]]
         }
@@ -219,6 +227,9 @@ proc kautrim::ngspice_tester::advance {tester target} {
     if {[dict get $testers($tester) started]} {
         talk $tester resume
     } else {
+        if {[llength [dict get $testers($tester) saves]] > 0} {
+            talk $tester "save [join [dict get $testers($tester) saves]]"
+        }
         talk $tester "tran [dict get $options -step] [dict get $options -stop]"
         dict set testers($tester) started 1
     }

@@ -38,3 +38,18 @@ Each of the following was run on this host (host-speed figure 16.2 s at the star
 - Trim sequence, first 18 clocks: 4,068 timepoints of which 942 rejected, 17,051 Newton iterations, 28 s a clock with four runs at a time, 70 % of it in device loads. An ``itl4`` of 5 or 30 gave the same counts, so the rejected points are truncation-error rejections, not failed Newton steps. ``method=gear`` and a 100 ns ``tstep`` were slower; ``bypass=1`` was 17 % faster and is not used, for the reason above.
 
 So a trim sequence spends about 42 minutes of CPU in its 90 clocks here and an operating point of the core about 300 iterations, and the whole sign-off still needs about twice CI's two hours on eight cores. The way out that these runs point to is a warm-started DC sweep of the search states (the switch of behaviour above), once the Newton failure that the comparator's first stage brings into the core is understood. It stays listed in signoff/pending under ci_time.
+
+Third round: the warm-started search
+------------------------------------
+
+Each of the following was run on this host on 2026-12-21 (host-speed figure 11.2 s at the start of that session) on the DC deck of tt mismatch sample 1, outside signoff, unless a bench is named.
+
+- The comparator's parts removed one group at a time (the SR latch and output buffer, then the latch, then the second stage, then the clock and clamp logic): the warm step still failed at every small step of the output, down to the first stage's pair with its loads and a MOS tail on vbn. With the comparator's enable low (the deck's default state) the same sweep warm-started in about 10 iterations a point, so the failure needs the first stage to conduct.
+- With the pair's gates on two ideal sources at 0.9 and 0.9005 V in place of tap and sense, the warm steps converged; with the gates on tap and sense through unity-gain controlled sources they failed again; Sparse in place of KLU, ``gmin=1e-15``, ``vntol=1e-4``, ``pivrel=0.1``, ``itl2=400`` and ``reltol=1e-2`` changed nothing. The same pair on a resistor string of its own, in a deck of its own, converged warm. So the failure comes when the first stage's gates sit on nodes that the Newton step solves, and its cause inside ngspice is still not known.
+- A point that follows the last one without being its own analysis: ngspice's ``stop after N`` pauses a running ``.dc`` sweep and ``resume`` continues it, and between the two ``alter`` sets the sources for the next state. Each resumed point starts from the last one.
+
+What went into the benches: the DC decks give the comparator's inputs two sources of their own, which the search sets to the tap and sense voltages just solved before it reads the first stage again, and every search state and segment current is a resumed point of one long sweep of a dummy source, parsed under HSPICE compatibility and solved without it. In DC the comparator draws no current from tap and sense (its inputs are gates, and the kit's fet models carry no gate current), so the operating point is the same, and the search checks that tap and sense move by less than a microvolt when the inputs are set. A trim_inl run of tt samples 1 and 2 (``signoff sim --schematic``) gave the same gain and cell codes in both samples and the same figures to the fourth printed digit as the old search (INL after trim 0.1806 and 0.2184 LSB, before trim 0.1537 and 0.194 LSB, DNL 0.1312 and 0.1792 LSB), in 6 minutes for the two runs side by side against 13.7.
+
+About one state in six still fails its warm step and falls back to gmin stepping (the first states of the gain search and the first state of each cell, where the most devices move), and those fallbacks hold about two thirds of the Newton iterations of a search. The failed points are those that follow a large change: ngspice's device models extrapolate each point from the two before it, which a search that jumps between states defeats. An ``itl2`` of 200 lets some of them converge warm: the search of tt sample 1 took 260 s with it against 306 s with the default of 50, and 500 was slower, because a point that still fails spends the whole limit before gmin stepping.
+
+The same session found why a trim sequence grew to 4.9 GB: ``delete all``, with which the tester clears its stop condition before each step, also deletes the vectors saved with ``save``, so the transient kept every node of the macro. The tester now keeps its own list of saved vectors and saves them again before the transient starts; a sequence run then stayed at 3.1 GB through its first ten clocks, at about 22 s a clock with three runs beside it.
