@@ -8,6 +8,7 @@ namespace eval kautrim::dcbench {
     variable levels
     variable sweeps [dict create]
     variable temperatures
+    variable output_volts
 }
 
 proc kautrim::dcbench::environment {name} {
@@ -17,7 +18,7 @@ proc kautrim::dcbench::environment {name} {
     return $::env($name)
 }
 
-# the digital pins of the core, each behind a kit buffer like the logic's
+# the digital pins of the core
 proc kautrim::dcbench::control_names {} {
     set names {}
     for {set index 0} {$index < 21} {incr index} { lappend names steer$index }
@@ -44,11 +45,13 @@ proc kautrim::dcbench::deck {} {
     set netlist [environment SIGNOFF_NETLIST]
 
     # the core is placed first, so its mismatch draws equal those of the whole macro
+    # each digital pin on a source of its own: in dc a logic output sits at its rail, and
+    # without a kit buffer between, fewer of the search's points fall back to gmin stepping
+    # (search of tt sample 1: 222 s against 260 s with buffers)
     set ports [list reference_current reference_voltage clk iout]
     set drives ""
     foreach name [control_names] {
-        append drives "v$name ${name}_in 0 dc 0\n"
-        append drives "x${name}_buffer ${name}_in 0 0 vpwr vpwr $name sky130_fd_sc_hd__buf_1\n"
+        append drives "v$name $name 0 dc 0\n"
         lappend ports $name
     }
     lappend ports cmp vpwr 0 kautrim_core
@@ -197,6 +200,12 @@ proc kautrim::dcbench::temperature {session degrees} {
     dict set sweeps $session points 0
 }
 
+# drive the control pins, then solve the next point from the last one
+proc kautrim::dcbench::move {session wanted} {
+    apply $session $wanted
+    step $session
+}
+
 # drive the control pins, altering only those that change
 proc kautrim::dcbench::apply {session wanted} {
     variable levels
@@ -239,15 +248,16 @@ proc kautrim::dcbench::decide {session gain cell code} {
     for {set index 0} {$index < 21} {incr index} {
         dict set wanted steer$index [expr {$index != $cell}]
     }
-    apply $session $wanted
-    step $session
+    output $session 0.9
+    move $session $wanted
     set inputs {}
     foreach node {tap sense} {
         lappend inputs [last_value $session v(xcore.$node)]
     }
 
-    # the comparator's inputs to the tap and sense just solved, then its first stage again;
-    # the core does not move, which is checked to a microvolt
+    # the comparator's inputs to the tap and sense just solved, then its first stage again.
+    # The core does not move but for the rounding of Newton's stop, up to about a microvolt
+    # here, which is checked against 20 uV, 3 % of the sense-node step of one trim code
     foreach source {vcomparator_inp vcomparator_inn} volts $inputs {
         set reply [{*}$session send "alter v.xcore.$source dc = $volts"]
         if {[string trim $reply] ne ""} {
@@ -257,7 +267,7 @@ proc kautrim::dcbench::decide {session gain cell code} {
     step $session
     foreach node {tap sense} volts $inputs {
         set moved [expr {[last_value $session v(xcore.$node)] - $volts}]
-        if {abs($moved) > 1e-6} {
+        if {abs($moved) > 20e-6} {
             error "dcbench: $node moved by [format %.3g $moved] V when the comparator's inputs were set"
         }
     }
@@ -278,38 +288,41 @@ proc kautrim::dcbench::segments {session gain codes volts_list} {
     for {set index 0} {$index < 21} {incr index} {
         dict set wanted steer$index 0
     }
-    apply $session $wanted
+    move $session $wanted
     set zero {}
     foreach volts $volts_list {
         output $session $volts
-        step $session
         lappend zero [expr {-[last_value $session "i(vout)"]}]
     }
 
     for {set index 0} {$index < 21} {incr index} {
         dict set wanted steer$index 1
     }
-    apply $session $wanted
+    move $session $wanted
     set result [dict create]
     foreach volts $volts_list level $zero {
         output $session $volts
-        step $session
         set currents {}
         foreach switch [switch_names] {
             lappend currents [last_value $session [device_current $switch]]
         }
         dict set result $volts [list $level [lrange $currents 0 14] [lrange $currents 15 20]]
     }
-    output $session 0.9
     return $result
 }
 
-# the output held at a voltage through the bench's 100 Ohm
+# the output moved to a voltage through the bench's 100 Ohm, and the point solved
 proc kautrim::dcbench::output {session volts} {
+    variable output_volts
+    if {[info exists output_volts($session)] && $output_volts($session) == $volts} {
+        return
+    }
     set reply [{*}$session send "alter vout dc = $volts"]
     if {[string trim $reply] ne ""} {
         error "dcbench: ngspice refused to set vout: [string trim $reply]"
     }
+    step $session
+    set output_volts($session) $volts
 }
 
 # a value of an operating point (no index) or of one point of a sweep

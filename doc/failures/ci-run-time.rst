@@ -48,8 +48,8 @@ Each of the following was run on this host on 2026-12-21 (host-speed figure 11.2
 - With the pair's gates on two ideal sources at 0.9 and 0.9005 V in place of tap and sense, the warm steps converged; with the gates on tap and sense through unity-gain controlled sources they failed again; Sparse in place of KLU, ``gmin=1e-15``, ``vntol=1e-4``, ``pivrel=0.1``, ``itl2=400`` and ``reltol=1e-2`` changed nothing. The same pair on a resistor string of its own, in a deck of its own, converged warm. So the failure comes when the first stage's gates sit on nodes that the Newton step solves, and its cause inside ngspice is still not known.
 - A point that follows the last one without being its own analysis: ngspice's ``stop after N`` pauses a running ``.dc`` sweep and ``resume`` continues it, and between the two ``alter`` sets the sources for the next state. Each resumed point starts from the last one.
 
-What went into the benches: the DC decks give the comparator's inputs two sources of their own, which the search sets to the tap and sense voltages just solved before it reads the first stage again, and every search state and segment current is a resumed point of one long sweep of a dummy source, parsed under HSPICE compatibility and solved without it. In DC the comparator draws no current from tap and sense (its inputs are gates, and the kit's fet models carry no gate current), so the operating point is the same, and the search checks that tap and sense move by less than a microvolt when the inputs are set. A trim_inl run of tt samples 1 and 2 (``signoff sim --schematic``) gave the same gain and cell codes in both samples and the same figures to the fourth printed digit as the old search (INL after trim 0.1806 and 0.2184 LSB, before trim 0.1537 and 0.194 LSB, DNL 0.1312 and 0.1792 LSB), in 6 minutes for the two runs side by side against 13.7.
+What went into the benches: the DC decks drive the core's digital pins from sources of their own, without the kit buffers that stood for the logic's drive (in DC a logic output sits at its rail), they give the comparator's inputs two sources of their own, which the search sets to the tap and sense voltages just solved before it reads the first stage again, and every search state and segment current is a resumed point of one long sweep of a dummy source, parsed under HSPICE compatibility and solved without it. In DC the comparator draws no current from tap and sense (its inputs are gates, and the kit's fet models carry no gate current), so the operating point is the same; between the two points tap and sense moved by up to about a microvolt, the rounding of Newton's stop, and the search fails if they move by more than 20 uV (3 % of the sense-node step of one trim code). A trim_inl run of tt samples 1 and 2 (``signoff sim --schematic``) gave the same gain and cell codes in both samples as the old search, and the same INL after trim (0.1806 and 0.2184 LSB) and DNL (0.1312 and 0.1792 LSB); INL before trim came out 0.1537 and 0.1935 LSB against 0.1537 and 0.1940, a difference of 60 pA in the segment currents, within the stop of Newton's iterations. The two runs side by side took 4.7 minutes against 13.7.
 
-About one state in six still fails its warm step and falls back to gmin stepping (the first states of the gain search and the first state of each cell, where the most devices move), and those fallbacks hold about two thirds of the Newton iterations of a search. The failed points are those that follow a large change: ngspice's device models extrapolate each point from the two before it, which a search that jumps between states defeats. An ``itl2`` of 200 lets some of them converge warm: the search of tt sample 1 took 260 s with it against 306 s with the default of 50, and 500 was slower, because a point that still fails spends the whole limit before gmin stepping.
+About one state in six still fails its warm step and falls back to gmin stepping, mostly states in which a trim bit or a steering bit switches, and those fallbacks held about two thirds of the Newton iterations of a search. On the search of tt sample 1: 306 s with the kit buffers on the pins and the default ``itl2`` of 50, 260 s with an ``itl2`` of 200, and 222 s with the buffers taken out as well. An ``itl2`` of 500 was slower, because a point that still fails spends the whole limit before gmin stepping. Moving the changed pins in two or four steps of a ramp was slower too (282 s with four): the ramps' own points cost more than the fallbacks they saved, and some of them fell back as well.
 
 The same session found why a trim sequence grew to 4.9 GB: ``delete all``, with which the tester clears its stop condition before each step, also deletes the vectors saved with ``save``, so the transient kept every node of the macro. The tester now keeps its own list of saved vectors and saves them again before the transient starts; a sequence run then stayed at 3.1 GB through its first ten clocks, at about 22 s a clock with three runs beside it.
