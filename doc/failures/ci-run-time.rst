@@ -48,7 +48,7 @@ Each of the following was run on this host on 2026-12-21 (host-speed figure 11.2
 - With the pair's gates on two ideal sources at 0.9 and 0.9005 V in place of tap and sense, the warm steps converged; with the gates on tap and sense through unity-gain controlled sources they failed again; Sparse in place of KLU, ``gmin=1e-15``, ``vntol=1e-4``, ``pivrel=0.1``, ``itl2=400`` and ``reltol=1e-2`` changed nothing. The same pair on a resistor string of its own, in a deck of its own, converged warm. So the failure comes when the first stage's gates sit on nodes that the Newton step solves, and its cause inside ngspice is still not known.
 - A point that follows the last one without being its own analysis: ngspice's ``stop after N`` pauses a running ``.dc`` sweep and ``resume`` continues it, and between the two ``alter`` sets the sources for the next state. Each resumed point starts from the last one.
 
-What went into the benches: the DC decks drive the core's digital pins from sources of their own, without the kit buffers that stood for the logic's drive (in DC a logic output sits at its rail), they give the comparator's inputs two sources of their own, which the search sets to the tap and sense voltages just solved before it reads the first stage again, and every search state and segment current is a resumed point of one long sweep of a dummy source, parsed under HSPICE compatibility and solved without it. In DC the comparator draws no current from tap and sense (its inputs are gates, and the kit's fet models carry no gate current), so the operating point is the same; between the two points tap and sense moved by up to about a microvolt, the rounding of Newton's stop, and the search fails if they move by more than 20 uV (3 % of the sense-node step of one trim code). A trim_inl run of tt samples 1 and 2 (``signoff sim --schematic``) gave the same gain and cell codes in both samples as the old search, and the same INL after trim (0.1806 and 0.2184 LSB) and DNL (0.1312 and 0.1792 LSB); INL before trim came out 0.1537 and 0.1935 LSB against 0.1537 and 0.1940, a difference of 60 pA in the segment currents, within the stop of Newton's iterations. The two runs side by side took 4.7 minutes against 13.7.
+What went into the benches: the DC decks drive the core's digital pins from sources of their own, without the kit buffers that stood for the logic's drive (in DC a logic output sits at its rail), they give the comparator's inputs two sources of their own, which the search sets to the tap and sense voltages just solved before it reads the first stage again, and every search state and segment current is a resumed point of one long sweep of a dummy source, parsed under HSPICE compatibility and solved without it. In DC the comparator draws no current from tap and sense (its inputs are gates, and the kit's fet models carry no gate current), so the operating point is the same; between the two points tap and sense moved by up to about a microvolt, the rounding of Newton's stop, and the search fails if they move by more than 20 uV (3 % of the sense-node step of one trim code). A trim_inl run of tt samples 1 and 2 (``signoff sim --schematic``) gave the same gain and cell codes in both samples as the old search, and the same INL after trim (0.1806 and 0.2184 LSB) and DNL (0.1312 and 0.1792 LSB); INL before trim came out 0.1537 and 0.1935 LSB against 0.1537 and 0.1940, a difference of 60 pA in the segment currents, within the stop of Newton's iterations. The two runs side by side took 4.7 minutes against 13.7. A trim_temp run of ss samples 1 and 2 at -40 C, which searches at 27 C and measures after a change of temperature, gave the same words and the same figures as the old search (INL after trim 0.1610 and 0.1951 LSB, DNL 0.1572 and 0.2648 LSB), in 7.8 minutes against 15.7 with six or seven simulations on the host.
 
 About one state in six still fails its warm step and falls back to gmin stepping, mostly states in which a trim bit or a steering bit switches, and those fallbacks held about two thirds of the Newton iterations of a search. On the search of tt sample 1: 306 s with the kit buffers on the pins and the default ``itl2`` of 50, 260 s with an ``itl2`` of 200, and 222 s with the buffers taken out as well. An ``itl2`` of 500 was slower, because a point that still fails spends the whole limit before gmin stepping. Moving the changed pins in two or four steps of a ramp was slower too (282 s with four): the ramps' own points cost more than the fallbacks they saved, and some of them fell back as well.
 
