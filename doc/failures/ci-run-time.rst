@@ -53,3 +53,7 @@ What went into the benches: the DC decks drive the core's digital pins from sour
 About one state in six still fails its warm step and falls back to gmin stepping, mostly states in which a trim bit or a steering bit switches, and those fallbacks held about two thirds of the Newton iterations of a search. On the search of tt sample 1: 306 s with the kit buffers on the pins and the default ``itl2`` of 50, 260 s with an ``itl2`` of 200, and 222 s with the buffers taken out as well. An ``itl2`` of 500 was slower, because a point that still fails spends the whole limit before gmin stepping. Moving the changed pins in two or four steps of a ramp was slower too (282 s with four): the ramps' own points cost more than the fallbacks they saved, and some of them fell back as well.
 
 The same session found why a trim sequence grew to 4.9 GB: ``delete all``, with which the tester clears its stop condition before each step, also deletes the vectors saved with ``save``, so the transient kept every node of the macro. The tester now keeps its own list of saved vectors and saves them again before the transient starts; a sequence run then stayed at 3.1 GB through its first ten clocks, at about 22 s a clock with three runs beside it.
+
+The whole CI run of 16:39 on 2026-12-21 (commit e0ab34a, fresh clone, empty HOME, host-speed 11.4 s just before it) had its 32 DC runs done by 17:12, at 205 to 551 s of CPU each, and its six trim sequences started between 17:11 and 17:13. Those then ran at about 40 to 90 s a clock, read from the stop times the benches set (a trim sequence run beside two or three other simulations had run at about 28 s of CPU a clock the same afternoon): seven core simulations at a time contend for memory, each holding the kit's models once for every device instance. They ended by about 18:45, at 4,313 to 5,045 s of CPU each (their DC searches included), the spec check after 7,411 s, and the planted fault, now the trim cell's own weighting check, in 212 s more. So the run took 7,750 s by its own count (129 minutes, 9 past CI's 120), and the sequences' transient is now what holds CI past its two hours.
+
+What these runs point to next, not yet tried: measuring the word through FUSE, which is a third of a sequence's transient (44 windows of 1 us), with windows that end when the output current has settled to a stated tolerance rather than after a whole clock period; and fewer fallbacks in the DC search. A DC analysis with the logic's d_cosim instance in it does not help the first: in a deck of the logic alone its outputs stayed at 0 V in ``op`` and in a stepped ``dc`` sweep, with the fuse pins set, so the logic is evaluated only in a transient.

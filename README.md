@@ -53,12 +53,12 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit eb0a59e with an empty HOME, started at 10:00 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The circuits and benches are those of the run of 03:42 the same day, and every figure that both runs reported is the same. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS). The macro's configuration finished its rows at 12:40 (its spec check: 30 of 37 items passed, and the seven that failed are all in the pending list) and was still running its planted fault when this page was written (12:41, past CI's two hours), so its final verdict is not known. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated (the cells file in each run folder, read for trim_inl tt sample 1) holds the extracted array, 2,067 devices with Magic's net names, so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed.
+All figures below come from one whole `.ci/run` in a fresh clone of commit e0ab34a with an empty HOME, started at 16:39 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 30 of 37 items, the seven that failed are all in the pending list, and its planted fault was caught. The run took 129 minutes, past CI's two hours (see Run time and memory below). Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of its run folder for trim_inl tt sample 1), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure is the same as in that run of 10:00 but one: the worst INL before trim moved from 0.302 LSB (tt sample 1) to 0.305 LSB (tt sample 2). The DC benches now solve each state from the one before and drive the pins from sources; on the schematic, a check of samples 1 and 2 had moved that figure by at most 0.0005 LSB, and the larger move in this run was not looked into.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
 | INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.254 LSB | tt sample 1 (16 runs) |
-| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.302 LSB | tt sample 1 (16 runs) |
+| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.305 LSB | tt sample 2 (16 runs) |
 | INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.202 LSB | ss temp -40 sample 2 (16 runs) |
 | DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (16 runs) |
 | full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 1.80 nA | ss (1 run) |
@@ -99,22 +99,33 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure is 10.5 to 13.2 s (two runs at the start of the work; 12.4 s in a third), so it is one of the slow hosts. On it the whole `.ci/run` does not fit CI's two hours. The run named above started at 03:42:30. `make all` and the tests took 2 minutes, signoff's own extraction of the array 2 more, and the 32 DC runs of trim_inl and trim_temp started at 03:46 and ran seven at a time in waves of 12 to 16 minutes, beside the array's configuration, which passed in 12 minutes. The six trim sequences started between 04:43 and 04:51, once the DC runs had freed their slots, and only the first of them (tt sample 1) had reached DONE by 05:45, after more than 50 minutes of CPU, so the run had passed CI's 120 minutes before its sequences ended. An operating point of the whole core takes about 300 Newton iterations and 8.5 s here, and a trim search needs 65 of them; what was tried to cut that is in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst). The figure aimed at (45 minutes on the host that timed the first landing, about 100 here) is missed and stands in the pending list. A second round of attempts (host-speed 16.2 s and 14.0 s on 2026-12-21, the second with one simulation running beside it) found why an operating point costs so much: under HSPICE compatibility, which the kit's models need here, ngspice solves every point of a DC sweep from gmin stepping, and once that is switched off after the deck is read, DC sweeps of the core warm-start in about 10 iterations a point, but only without the comparator; with it the warm Newton step fails for a cause not yet found. A trim sequence spends about 42 minutes of CPU in its 90 clocks here (about 200 timepoints a clock, a quarter of them rejected on truncation error).
+This host's `../shared/tools/host-speed` figure was 11.2 and 11.4 s on the afternoon of 2026-12-21 (10.5 to 16.2 s in earlier readings), so it is one of the slow hosts. The whole `.ci/run` of commit e0ab34a, in a fresh clone with an empty HOME, started at 16:39:19 and printed a wall time of 7,750 s: 129 minutes, 9 past CI's 120, so it would have timed out there. A trim sequence started earlier for a check ran beside it until 16:46. The wall times below are from that run's log, and each ngspice run's CPU time and peak memory from a process list sampled every 20 s.
 
-The run of 10:00 named under Results went the same way. The crossing sequence of that morning was still running beside it until 10:15. Its 32 DC runs ran from 10:03 to about 11:05, seven at a time, at 709 to 931 s of CPU each for trim_inl and 549 to 1,084 s for trim_temp; the six trim sequences started between 11:05 and 11:17, every one reached DONE after 90 clocks, their transient sessions used up to 4,195 s of CPU each, and the rows were all judged by 12:40, 160 minutes after the start, with the planted fault still to run. Memory stood at 23.9 GB used with 0.2 GB in swap at the fullest point sampled.
+`make all`, the tests and signoff's extraction of the array took the first 4 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 16:43 to 17:12, at 239 to 409 s of CPU each for trim_inl and 265 to 551 s for trim_temp (709 to 931 s and 549 to 1,084 s in the run of 10:00 that morning); the array's configuration ran beside them and passed. The six trim sequences started between 17:11 and 17:13 and ended by about 18:45, at 4,313 to 5,045 s of CPU each, with the short benches in the seventh slot meanwhile. The macro's spec check ended after 7,411 s, and its planted fault took 212 s more.
 
-Every DC run of the core peaked at 3.0 to 3.6 GB, and a trim sequence grows through its transient to 4.9 GB. With six sequences and one more run at a time the machine's 24 GB was full and 8.7 GB lay in swap, in pages that were not touched again (no paging in or out showed while it grew). The run's own 8 GB swap file was nearly full at 05:21, when a second one of 8 GB was added by hand so that the run would not be killed, and `.ci/run` now makes 16 GB. The CPU times in the table below are ngspice's own, per run, from a process list sampled every 5 s during the run of 03:42. In the run of 10:00, sampled every 20 s, the longest wall times a run were 85 minutes for trim_sequence (5,107 s of CPU over its two ngspice sessions), 18 for trim_temp, 16 for trim_inl, 15 for function, 8 for comparator and 5 or less for every other bench, and each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times these (215 for trim_sequence, 50 for trim_temp, 45 for trim_inl).
+The DC runs got faster because the trim search no longer solves each state from gmin stepping: every state is a point of one paused and resumed DC sweep that starts from the point before it, with the comparator's inputs on sources of their own that the search sets to the solved tap and sense voltages (exact in DC, where the comparator's gates draw no current; the attempts and the checks of equivalence are in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst)). A trim sequence no longer grows past 3.1 GB, because the tester now keeps the list of saved vectors that its `delete all` used to remove. The planted circuit fault is caught by the trim cell's own weighting check, because as the baseline of a spec-row fault signoff reruns the whole specification. The trim sequences now hold the run: their transients ran at about 40 to 90 s a clock with seven simulations at a time (read from the stop times the benches set, sampled by hand), against about 28 s of CPU with two or three beside them, because the runs contend for memory (each carries the kit's models once for every device instance, about 3 GB). The figure aimed at, 45 minutes on the host that timed the first landing and about 100 here, is missed and stands in the pending list as ci_time.
 
-| Bench | Runs | Time per run | Peak memory |
-|---|---|---|---|
-| compliance | 1 finished | 149 s | 3.11 GB |
-| function | 2 finished, 1 still running | 909 to 948 s | 3.11 GB |
-| power | 1 finished | 257 s | 3.11 GB |
-| settle | 1 finished | 334 s | 3.11 GB |
-| trim_inl | 16 finished | 702 to 906 s | 3.61 GB |
-| trim_sequence | 0 finished, 6 still running | none finished | 4.88 GB |
-| trim_temp | 16 finished | 570 to 1,004 s | 3.61 GB |
-| array_match (array configuration) | 4 finished | 29 to 38 s | 2.40 GB |
+Memory peaked at 23.6 GB used at 16:45, while the check's sequence still ran beside the first seven DC runs, and the 16 GB swap file that `.ci/run` makes was not touched.
+
+| Bench | Runs | CPU time per run | Longest wall time | Peak memory |
+|---|---|---|---|---|
+| trim_sequence | 6 | 4,313 to 5,045 s | 91.5 min | 3.12 GB |
+| function | 3 | 981 to 1,057 s | 20.2 min | 3.11 GB |
+| trim_temp | 16 | 265 to 551 s | 9.2 min | 2.89 GB |
+| comparator | 1 | 489 s | 8.1 min | 2.70 GB |
+| trim_inl | 16 | 239 to 409 s | 7.2 min | 2.79 GB |
+| settle | 1 | 382 s | 7.2 min | 3.11 GB |
+| power | 1 | 238 s | 3.7 min | 3.11 GB |
+| compliance | 1 | 175 s | 3.4 min | 3.11 GB |
+| gain_trim | 3 | 101 to 140 s | 2.4 min | 2.55 GB |
+| trim_cell | 3 | 116 to 124 s | 2.0 min | 2.71 GB |
+| bias_loop | 3 | 86 to 101 s | 1.7 min | 2.71 GB |
+| unit_match | 4 | 56 to 75 s | 1.0 min | 2.69 GB |
+| comparator_offset | 11 | 24 to 50 s | 0.7 min | 0.07 GB |
+| gain_crossing | 1 (three crossings, one simulation each) | 14 to 28 s a simulation | 1.4 min for the three | 2.92 GB |
+| array_match (array configuration) | 4 | 21 to 30 s | 0.3 min | 2.40 GB |
+
+The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end. After this run each bench's `minutes` in `signoff/kautrim.toml` was raised where needed to at least 2.5 times its longest wall time plus a minute (trim_sequence 240, function 55, settle 20, compliance 12, gain_trim 8); the run itself had the lower limits (215, 40, 15, 10 and 6), and every run finished within them.
 
 ## Use
 
@@ -138,7 +149,7 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 | rtl | the trim logic and its d_cosim wrapper |
 | benches | ngspice decks and Tcl command benches, one for every row |
 | tcl | measurement code, the trim search, the production procedure and the array generator |
-| tests | tcltest suites and an Icarus bench of the logic's states; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| tests | tcltest suites, an Icarus bench of the logic's states and the trim cell's weighting check (`trim_weights.tcl`, which the planted circuit fault runs); tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
 | signoff | the two configurations, the locked limits and the pending list |
 | layout | the Magic script that draws the array, its make rules and its plot script |
 | crossings | the configuration that runs the block benches at the crossings of the ranges |
