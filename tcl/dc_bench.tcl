@@ -170,6 +170,15 @@ proc kautrim::dcbench::step {session} {
     if {![regexp {simulation interrupted} $reply]} {
         error "dcbench: the stepped sweep did not pause at point $target: [string trim $reply]"
     }
+
+    # a pause that added no point would leave every value read from the point before
+    set reply [{*}$session send "print length(i(vout))"]
+    if {![regexp {=\s*(\S+)\s*$} [string trim $reply] -> length] || ![string is double -strict $length]} {
+        error "dcbench: no length of the stepped sweep in '[string trim $reply]'"
+    }
+    if {$length != $target} {
+        error "dcbench: the stepped sweep holds $length points where it should hold $target"
+    }
     dict set sweeps $session points $target
 }
 
