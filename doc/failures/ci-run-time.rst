@@ -57,3 +57,14 @@ The same session found why a trim sequence grew to 4.9 GB: ``delete all``, with 
 The whole CI run of 16:39 on 2026-12-21 (commit e0ab34a, fresh clone, empty HOME, host-speed 11.4 s just before it) had its 32 DC runs done by 17:12, at 205 to 551 s of CPU each, and its six trim sequences started between 17:11 and 17:13. Those then ran at about 40 to 90 s a clock, read from the stop times the benches set (a trim sequence run beside two or three other simulations had run at about 28 s of CPU a clock the same afternoon): seven core simulations at a time contend for memory, each holding the kit's models once for every device instance. They ended by about 18:45, at 4,313 to 5,045 s of CPU each (their DC searches included), the spec check after 7,411 s, and the planted fault, now the trim cell's own weighting check, in 212 s more. So the run took 7,750 s by its own count (129 minutes, 9 past CI's 120), and the sequences' transient is now what holds CI past its two hours.
 
 What these runs point to next, not yet tried: measuring the word through FUSE, which is a third of a sequence's transient (44 windows of 1 us), with windows that end when the output current has settled to a stated tolerance rather than after a whole clock period; and fewer fallbacks in the DC search. A DC analysis with the logic's d_cosim instance in it does not help the first: in a deck of the logic alone its outputs stayed at 0 V in ``op`` and in a stepped ``dc`` sweep, with the fuse pins set, so the logic is evaluated only in a transient.
+
+Fourth round: where a trim sequence spends its transient
+--------------------------------------------------------
+
+CI's own run of commit abc3439 (the landing of 2026-12-21) passed in 6,747 s, 112 minutes, against the 100 aimed at. Each of the following was run on this host on 2026-12-21 between 21:15 and 22:10 (host-speed figure 12.4 s read at 22:12, just after them), outside signoff, on the header, netlist and fuse word that the trim_sequence runs of the CI run of 16:39 left in their folders (tt, ss and ff, sample 1), with up to five simulations at a time.
+
+- **Word windows through FUSE.** The word applied through FUSE with the trim skipped, and each of the 44 windows read at 0.1, 0.2, 0.3, 0.5, 0.75, 1.0 and 1.5 us after its code was set. A window of 1.5 us took 10 to 15 s of wall time, so the 44 windows of 1 us in a sequence cost about 370 s of its roughly 3,300 at light load, about a ninth, not the third that the stop times had suggested. The output current is still moving after 1 us: between 1.0 and 1.5 us it rose by up to 3.4 nA at tt, 1.1 nA at ss and 10.4 nA at ff (0.08 LSB, code 640 at IOUT 0.6 V), a slow tail nearly proportional to the code, smaller at 1.2 V. Because it is nearly a gain error, the word's INL read at 1.0 us differs from that read at 1.5 us by 0.0015 (tt), 0.0009 (ss) and 0.0051 LSB (ff), and at 0.5 us by at most 0.002 LSB more. Shorter windows would save at most about a twentieth of a sequence and read a less settled current, so the windows stay at 1 us; the tail belongs with the slow bias line of the crossing finding crossing_settle.
+- **Transient per clock.** Eight trim clocks at tt took 268 s (33.5 s a clock beside four other runs) in 2,164 timepoints, 488 of them rejected, and 9,242 Newton iterations; 73 % of the time was in device loads. Of the 163 accepted points a clock, 125 lie within 25 ns of the two clock edges and about 40 within 3 ns of each, where the clock gate, the logic's bridges, the kit buffers on its outputs and the comparator's latch switch. The rest of the clock takes a point every 50 ns, the largest step. So the cost of a clock is in its two edges, and cutting it would need fewer or slower edges in the circuit, which is not a bench's choice.
+- **Fallbacks in the DC search.** The search of tt sample 1 with the iterations of each point counted (``rusage totiter``): 9,401 iterations and 272 s; the 65 moves to a new state took 7,744 of them, the 65 points after the comparator's inputs are set 1,466, so the fallbacks come with the moves themselves, not with the point after a move that ngspice's device predictor extrapolates from the move. Moving one pin at a time, the pins that fall first: 10,083 iterations, 292 s; the pins that rise first: 12,303 iterations, 345 s. Single-pin steps rarely fell back, but a toggled trim bit alone still took 20 to 140 iterations, so the sum did not drop. All three searches found the same gain and codes.
+
+None of these went into a bench. The whole run stays at about 112 minutes on CI's host and 129 on this one, and ci_time stays in the pending list with these attempts.

@@ -105,7 +105,7 @@ This host's `../shared/tools/host-speed` figure was 11.2 and 11.4 s on the after
 
 The DC runs got faster because the trim search no longer solves each state from gmin stepping: every state is a point of one paused and resumed DC sweep that starts from the point before it, with the comparator's inputs on sources of their own that the search sets to the solved tap and sense voltages (exact in DC, where the comparator's gates draw no current; the attempts and the checks of equivalence are in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst)). A trim sequence no longer grows past 3.1 GB, because the tester now keeps the list of saved vectors that its `delete all` used to remove. The planted circuit fault is caught by the trim cell's own weighting check, because as the baseline of a spec-row fault signoff reruns the whole specification. The trim sequences now hold the run: their transients ran at about 40 to 90 s a clock with seven simulations at a time (read from the stop times the benches set, sampled by hand), against about 28 s of CPU with two or three beside them, because the runs contend for memory (each carries the kit's models once for every device instance, about 3 GB). The figure aimed at, 45 minutes on the host that timed the first landing and about 100 here, is missed and stands in the pending list as ci_time.
 
-After a review of the change, one check was added (each stepped DC point must add a point to the sweep, so that no value is read from the point before), and a second whole `.ci/run` of that commit, 0ad539b, in a fresh clone with an empty HOME, started at 18:56 with a host-speed figure of 10.7 s just before it. It was still running when this page was last written (19:10, the end of the session that started it); its first seven trim_inl runs had given the same figures as the run of 16:39, and it is expected to take about as long, so no verdict or wall time of it is given here.
+After a review of the change, one check was added (each stepped DC point must add a point to the sweep, so that no value is read from the point before), and a second whole `.ci/run` of that commit, 0ad539b, in a fresh clone with an empty HOME, started at 18:56 with a host-speed figure of 10.7 s just before it. It was stopped with the session that started it before it finished, so it gave no verdict or wall time; its first seven trim_inl runs had given the same figures as the run of 16:39. CI's own run of the landing that followed (commit abc3439, the same code) passed in 6,747 s, 112 minutes: within CI's two hours, but past the 100 minutes aimed at on a slow host. A fourth round of attempts the same evening (host-speed 12.4 s) found where a sequence spends its transient and did not change a bench; it is in the failure note.
 
 Memory peaked at 23.6 GB used at 16:45, while the check's sequence still ran beside the first seven DC runs, and the 16 GB swap file that `.ci/run` makes was not touched.
 
