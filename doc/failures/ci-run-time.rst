@@ -61,7 +61,7 @@ What these runs point to next, not yet tried: measuring the word through FUSE, w
 Fourth round: where a trim sequence spends its transient
 --------------------------------------------------------
 
-CI's own run of commit abc3439 (the landing of 2026-12-21) passed in 6,747 s, 112 minutes, against the 100 aimed at. Each of the following was run on this host on 2026-12-21 between 21:12 and 21:25 (host-speed figure 12.4 s read at 21:25, as they ended), outside signoff, on the header, netlist and fuse word that the trim_sequence runs of the CI run of 16:39 left in their folders (tt, ss and ff, sample 1), with up to five simulations at a time.
+CI's own run of commit abc3439 (the landing of 2026-12-21) passed in 6,747 s, 112 minutes, against the 100 aimed at. Each of the following was run on this host on 2026-12-21 between 21:12 and 21:27 (host-speed figure 12.4 s read at 21:27, as they ended), outside signoff, on the header, netlist and fuse word that the trim_sequence runs of the CI run of 16:39 left in their folders (tt, ss and ff, sample 1), with up to five simulations at a time.
 
 - **Word windows through FUSE.** The word applied through FUSE with the trim skipped, and each of the 44 windows read at 0.1, 0.2, 0.3, 0.5, 0.75, 1.0 and 1.5 us after its code was set. A window of 1.5 us took 10 to 15 s of wall time, so the 44 windows of 1 us in a sequence cost about 370 s of its roughly 3,300 at light load, about a ninth, not the third that the stop times had suggested. The output current is still moving after 1 us: between 1.0 and 1.5 us it rose by up to 3.4 nA at tt, 1.1 nA at ss and 10.4 nA at ff (0.08 LSB, code 640 at IOUT 0.6 V), a slow tail nearly proportional to the code, smaller at 1.2 V. Because it is nearly a gain error, the word's INL read at 1.0 us differs from that read at 1.5 us by 0.0015 (tt), 0.0009 (ss) and 0.0051 LSB (ff), and at 0.5 us by at most 0.002 LSB more. Shorter windows would save at most about a twentieth of a sequence and read a less settled current, so the windows stay at 1 us; the tail belongs with the slow bias line of the crossing finding crossing_settle.
 - **Transient per clock.** Eight trim clocks at tt took 268 s (33.5 s a clock beside four other runs) in 2,164 timepoints, 488 of them rejected, and 9,242 Newton iterations; 73 % of the time was in device loads. Of the 163 accepted points a clock, 125 lie within 25 ns of the two clock edges and about 40 within 3 ns of each, where the clock gate, the logic's bridges, the kit buffers on its outputs and the comparator's latch switch. The rest of the clock takes a point every 50 ns, the largest step. So the cost of a clock is in its two edges, and cutting it would need fewer or slower edges in the circuit, which is not a bench's choice.
