@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {production dc_bench linearity} {
+lappend auto_path [file join $root tcl]
+package require kautrim::production
+foreach library {dc_bench linearity} {
     source [file join $root tcl $library.tcl]
 }
 

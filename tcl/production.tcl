@@ -4,6 +4,8 @@ namespace eval kautrim::production {
     variable clock_limit 100
 }
 
+package provide kautrim::production 1.0
+
 proc kautrim::production::run {tester fuse_map} {
     variable clock_limit
 
@@ -16,7 +18,7 @@ proc kautrim::production::run {tester fuse_map} {
     while {!$done && $clocks < $clock_limit} {
         {*}$tester clock 1
         incr clocks
-        set done [pin $tester done]
+        set done [checked_pin $tester done]
     }
     if {!$done} {
         stop $tester
@@ -29,7 +31,7 @@ proc kautrim::production::run {tester fuse_map} {
         stop $tester
         error "run: tester returned '$word' for TRIM_WORD, expected 65 bits"
     }
-    if {[pin $tester trim_err]} {
+    if {[checked_pin $tester trim_err]} {
         stop $tester
         error "run: TRIM_ERR asserted, word $word rejected after $clocks clocks"
     }
@@ -46,6 +48,15 @@ proc kautrim::production::pin {tester name} {
     set value [{*}$tester pin $name]
     if {$value ni {0 1}} {
         error "pin: tester returned '$value' for $name, expected 0 or 1"
+    }
+    return $value
+}
+
+# a pin that cannot be read leaves the part in normal mode, as a failed trim does
+proc kautrim::production::checked_pin {tester name} {
+    if {[catch {pin $tester $name} value]} {
+        catch {stop $tester}
+        error $value
     }
     return $value
 }

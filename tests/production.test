@@ -1,7 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tcl production.tcl]
+lappend auto_path [file join $here .. tcl]
+package require kautrim::production
 
 # fake tester, DONE after done_at clocks (never if 0), every call logged
 proc fake_tester {subcommand args} {
@@ -136,6 +137,35 @@ test run-garbled-pin {a pin read that is neither 0 nor 1 fails} -setup {
         fake_tester $subcommand {*}$args
     }}] $map
 } -returnCodes error -match glob -result {*expected 0 or 1*}
+
+test run-missing-pin {an empty pin reply fails, writes no map and leaves the part in normal mode} -setup {
+    fake_reset 91 0 $word
+} -body {
+    list [catch {kautrim::production::run [list apply {{subcommand args} {
+        if {$subcommand eq "pin"} {return ""}
+        fake_tester $subcommand {*}$args
+    }}] $map} message] $message [file exists $map] [lrange [fake_calls] end-1 end]
+} -result {1 {pin: tester returned '' for done, expected 0 or 1} 0 {lower_trim stop_clock}}
+
+test run-tester-dies {a tester that fails mid-trim stops the run and writes no map} -setup {
+    fake_reset 91 0 $word
+} -body {
+    list [catch {kautrim::production::run [list apply {{subcommand args} {
+        if {$subcommand eq "clock" && $::fake(clocks) >= 40} {error "tester: ngspice ended"}
+        fake_tester $subcommand {*}$args
+    }}] $map} message] $message [file exists $map]
+} -result {1 {tester: ngspice ended} 0}
+
+test run-empty-word {an empty word from the tester fails and writes no map} -setup {
+    fake_reset 91 0 ""
+} -body {
+    list [catch {kautrim::production::run fake_tester $map} message] \
+        [string match *expected*65* $message] [file exists $map]
+} -result {1 1 0}
+
+test package-version {the procedure loads as a package} -body {
+    package present kautrim::production
+} -result 1.0
 
 test map-read {a written map reads back as the same fields} -setup {
     fake_reset 91 0 $word

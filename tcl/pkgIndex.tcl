@@ -1,0 +1,1 @@
+package ifneeded kautrim::production 1.0 [list source [file join $dir production.tcl]]
