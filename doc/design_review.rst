@@ -36,7 +36,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - At ff transistors, high resistance and 125 C the target falls 17 %, past the gain range, and an untrimmed word would come back with DONE and no flag.
      - medium
      - Geometric gain steps of 1.4 % from 0.80 to 1.23, cell 0 at code 4 during the gain search, and TRIM_ERR when a search ends at an end code.
-     - ``gain_trim`` (rows ``gain_step_min`` and ``gain_step_max``); the logic bench case that drives each search to its end is pending; the block benches and one whole trim sequence were run at the crossings outside CI (design notes, Crossings of the specification's ranges).
+     - ``gain_trim`` (rows ``gain_step_min`` and ``gain_step_max``); ``logic_bench`` drives the gain search and a cell search to each end code and expects TRIM_ERR (row ``logic_bench``); the block benches and one whole trim sequence were run at the crossings outside CI (design notes, Crossings of the specification's ranges).
    * - R6
      - A blank fuse word set every cell to 63 units, so the DAC lost monotonicity at each of the 15 carries.
      - medium
@@ -56,7 +56,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - TRIM released the reset at any phase of CLK, so some flops could start an edge late and DONE might never rise.
      - low
      - Reset asserted by TRIM at once and released through two flops on CLK.
-     - The logic reset test with TRIM edges at several clock phases is pending.
+     - ``logic_reset`` raises and drops TRIM at six phases of CLK in every state and forces every state at power-up (rows ``logic_reset`` and ``logic_reset_done``).
    * - C1
      - No bench applied a found word through the FUSE pins. A FUSE path that reversed the three low bits of each cell code passed every row, because the mid word and the all-zeros word decode the same and the sequence measured its cells with TRIM still high. A cell fused at code 9 would return as code 12, 3/8 LSB high.
      - high
