@@ -51,6 +51,24 @@ The unit array with its 21 cascodes is drawn by one Magic script, `layout/kautri
 
 The macro's benches simulate a netlist made from Magic's extraction, with the 330 shorted dummies left out and each cascode's fingers joined into one device, so it holds the schematic's 2,067 devices and all the extracted wiring capacitance.
 
+## Trim logic
+
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from `signoff sim` runs of the three benches on 2026-12-21 (21:34 for the two Icarus benches, 21:55 to 22:10 for the flow), on this host.
+
+| Bench | What it does | Figure |
+|---|---|---|
+| logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
+| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset, 0 runs with DONE at a clock other than 90 or with a word other than the searched one |
+| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.105 ns, 0 route violations |
+
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slowest library lies at 1.60 V, below the macro's 1.7 V, and its fast one at the highest supply and -40 C, where hold is tightest. The flow took 15.5 minutes on this host (host-speed 12.4 s), most of it in detailed routing.
+
+The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
+
+    lappend auto_path tcl
+    package require kautrim::production
+    kautrim::production::run $tester fuse_map.txt
+
 ## Results
 
 All figures below come from one whole `.ci/run` in a fresh clone of commit e0ab34a with an empty HOME, started at 16:39 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 30 of 37 items, the seven that failed are all in the pending list, and its planted fault was caught. The run took 129 minutes, past CI's two hours (see Run time and memory below). Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of its run folder for trim_inl tt sample 1), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure is the same as in that run of 10:00 but one: the worst INL before trim moved from 0.302 LSB (tt sample 1) to 0.305 LSB (tt sample 2). The DC benches now solve each state from the one before and drive the pins from sources; on the schematic, a check of samples 1 and 2 had moved that figure by at most 0.0005 LSB, and the larger move in this run was not looked into.
@@ -149,9 +167,10 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 |---|---|
 | spice | one subcircuit a file: the six leaf blocks, the analog core, the logic's SPICE connection and the top `kautrim` |
 | rtl | the trim logic and its d_cosim wrapper |
+| flow | the stock OpenROAD flow's configuration and constraints for the trim logic |
 | benches | ngspice decks and Tcl command benches, one for every row |
-| tcl | measurement code, the trim search, the production procedure and the array generator |
-| tests | tcltest suites, an Icarus bench of the logic's states and the trim cell's weighting check (`trim_weights.tcl`, which the planted circuit fault runs); tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| tcl | measurement code, the trim search, the production procedure (package `kautrim::production`), the logic bench's runner and the array generator |
+| tests | tcltest suites, an Icarus bench of the logic's states, the trim cell's weighting check (`trim_weights.tcl`, which the planted circuit fault runs) and the logic bench's check (`logic_check.tcl`, which the planted logic fault runs); tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
 | signoff | the two configurations, the locked limits and the pending list |
 | layout | the Magic script that draws the array, its make rules and its plot script |
 | crossings | the configuration that runs the block benches at the crossings of the ranges |
