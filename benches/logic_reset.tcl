@@ -1,11 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl logic_sim.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "logic_reset: SIGNOFF_DIR is not set"
-    exit 1
-}
-set program [kautrim::logic_sim::build $env(SIGNOFF_DIR)]
+set program [kautrim::logic_sim::build_in_run_folder]
 set case [lindex [kautrim::logic_sim::read_cases [file join $root tests cases logic_cases.txt]] 0]
 set searched [kautrim::logic_sim::model_search $case]
 

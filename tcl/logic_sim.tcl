@@ -22,6 +22,14 @@ proc kautrim::logic_sim::build {folder} {
     return $program
 }
 
+proc kautrim::logic_sim::build_in_run_folder {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "logic_sim: SIGNOFF_DIR is not set"
+    }
+    return [build $env(SIGNOFF_DIR)]
+}
+
 # analog case and scenario as plusargs
 proc kautrim::logic_sim::arguments {case {scenario {}}} {
     variable gain_ratio
