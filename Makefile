@@ -8,6 +8,12 @@ SIGNOFF ?= signoff
 # meanwhile
 JOBS ?= 7
 
+# every run of the core holds about 3 GB of device models, which it reads at each Newton
+# iteration, so glibc's malloc asks for transparent huge pages to cut the TLB misses
+# (four clocks of a trim sequence took 6 % less time and its first operating point 13 %
+# less, beside eight other runs, in the same timepoints and iterations)
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 # the crossing on which the whole trim sequence is run after the block benches: the one
 # where a block missed a limit in the recorded block runs (settling at ff_high_hot)
 CROSSING ?= ff_high_hot
