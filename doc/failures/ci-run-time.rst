@@ -67,6 +67,6 @@ CI's own run of commit abc3439 (the landing of 2026-12-21) passed in 6,747 s, 11
 - **Transient per clock.** Eight trim clocks at tt took 268 s (33.5 s a clock beside four other runs) in 2,164 timepoints, 488 of them rejected, and 9,242 Newton iterations; 73 % of the time was in device loads. Of the 163 accepted points a clock, 125 lie within 25 ns of the two clock edges and about 40 within 3 ns of each, where the clock gate, the logic's bridges, the kit buffers on its outputs and the comparator's latch switch. The rest of the clock takes a point every 50 ns, the largest step. So the cost of a clock is in its two edges, and cutting it would need fewer or slower edges in the circuit, which is not a bench's choice.
 - **Fallbacks in the DC search.** The search of tt sample 1 with the iterations of each point counted (``rusage totiter``): 9,401 iterations and 272 s; the 65 moves to a new state took 7,744 of them, the 65 points after the comparator's inputs are set 1,466, so the fallbacks come with the moves themselves, not with the point after a move that ngspice's device predictor extrapolates from the move. Moving one pin at a time, the pins that fall first: 10,083 iterations, 292 s; the pins that rise first: 12,303 iterations, 345 s. Single-pin steps rarely fell back, but a toggled trim bit alone still took 20 to 140 iterations, so the sum did not drop. All three searches found the same gain and codes.
 
-- **Huge pages.** The host's transparent huge pages are given only to memory that asks for them, and ngspice does not, so a run of the core spreads its 3 GB of device models over 4 kB pages. Four clocks of the same trim sequence were run twice side by side at 22:25, beside seven DC runs of a whole CI run and the array's configuration, once with ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which makes glibc's malloc ask for them: 2.47 GB of that run lay in huge pages, and it took 161 s for the four clocks and 74 s for its first operating point against 171 s and 85 s, in the same 1,311 timepoints.
+- **Huge pages.** The host's transparent huge pages are given only to memory that asks for them, and ngspice does not, so a run of the core spreads its 3 GB of device models over 4 kB pages. Four clocks of the same trim sequence were run twice side by side from 22:18 to 22:23, beside seven DC runs of a whole CI run and the array's configuration, once with ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which makes glibc's malloc ask for them: 2.47 GB of that run lay in huge pages, and it took 161 s for the four clocks and 74 s for its first operating point against 171 s and 85 s, in the same 1,311 timepoints.
 
 Only the last went in: the Makefile exports that setting, so every simulation of the sign-off asks for huge pages. It does not change a figure, and it saves perhaps a tenth of the run, which leaves the whole run above the 100 minutes aimed at on a slow host; ci_time stays in the pending list with these attempts.
