@@ -115,12 +115,12 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L6
      - On a 2.0 GHz host a trim_inl run took 580 to 670 s against 245 to 265 s where it was timed, so trim_sequence passed its 25-minute limit and the whole CI took about three hours.
      - high
-     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list. A second round traced the cost of an operating point to ngspice's HSPICE compatibility, which solves every point of a DC sweep from gmin stepping, and to a warm Newton failure that the comparator's first stage brings into the core. A third round stepped the trim search warm through one paused DC sweep, with the comparator's inputs on sources of their own set to the solved tap and sense voltages, which cut a DC run to 205 to 551 s of CPU under seven simulations at a time (549 to 1,084 s before), and stopped the sequences from saving every node. The trim sequences, whose transient is not shorter, then held the whole run: the run of 16:39 on 2026-12-21 took 129 minutes, 9 past CI's 120, so the row stays open.
+     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list. A second round traced the cost of an operating point to ngspice's HSPICE compatibility, which solves every point of a DC sweep from gmin stepping, and to a warm Newton failure that the comparator's first stage brings into the core. A third round stepped the trim search warm through one paused DC sweep, with the comparator's inputs on sources of their own set to the solved tap and sense voltages, which cut a DC run to 205 to 551 s of CPU under seven simulations at a time (549 to 1,084 s before), and stopped the sequences from saving every node. The trim sequences, whose transient is not shorter, then held the whole run: the run of 16:39 on 2026-12-21 took 129 minutes, 9 past CI's 120. A fourth round found a clock's cost at its two edges and had glibc's malloc ask for transparent huge pages; the run of 22:24 that day took 91 minutes at a host-speed figure of 9.3 s, within the 100 aimed at, but about 160 minutes by the same scaling at the slowest reading of this host, so the row stays open.
      - CI's wall time and each bench's time in the README, with the host-speed figure.
    * - L7
      - Each core run takes about 3 GB and a sequence about 4 GB, and one run was killed by the OOM killer.
      - medium
-     - Peak memory measured in the whole CI run (3.6 GB for a DC run, 4.7 GB for a trim sequence), seven simulations at a time, and a 16 GB swap file made by ``.ci/run`` as a margin. In the run of 16:39 on 2026-12-21, with the sequences saving only their measured nodes and the DC decks without the pins' buffers, the peaks were 2.9 GB for a DC run and 3.1 GB for a trim sequence, and the swap file was not touched (23.6 GB used at the fullest sample, with a sequence of a separate check beside the first seven DC runs).
+     - Peak memory measured in the whole CI run (3.6 GB for a DC run, 4.7 GB for a trim sequence), seven simulations at a time, and a 16 GB swap file made by ``.ci/run`` as a margin. In the run of 16:39 on 2026-12-21, with the sequences saving only their measured nodes and the DC decks without the pins' buffers, the peaks were 2.9 GB for a DC run and 3.1 GB for a trim sequence, and the swap file was not touched (23.6 GB used at the fullest sample, with a sequence of a separate check beside the first seven DC runs). In the run of 22:24, with huge pages, the peaks were 2.9 GB and 3.1 GB again and 22.4 GB used at the fullest sample.
      - README.
    * - L8
      - Magic extracts every cascode finger as a device, so 1,023 fingers of 1.68 um and a ring of dummies would add about 1,330 instances to every run that holds the array.

@@ -1,0 +1,189 @@
+Kautrim datasheet
+=================
+
+Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It programs a buck regulator's output voltage by sinking 0 to 127.875 uA (LSB 125 nA) from the regulator's feedback node. A production trim that the macro runs itself holds its INL within 0.5 LSB: a resistor string and a comparator judge each of its 15 MSB cells in turn against one target, and the logic writes a 65-bit word for off-macro fuses, which returns on the FUSE pins in normal use.
+
+The current comes from one array of 1,023 unit sinks, grouped as 15 thermometer cells of 64 units and six binary bits of 1 to 32 units. Each cell and bit has one cascode and one differential switch that steers its current to IOUT or to the DUMP bus. A wide-swing cascode mirror sets the unit current from IREF with a 5-bit geometric gain trim, and each MSB cell carries a 4-bit trim of 1/8 LSB steps. The trim logic is synthesisable SystemVerilog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - CODE[9:0]
+     - in
+     - static code; bits 9:6 select the thermometer cells, bits 5:0 the binary bits
+   * - IREF
+     - in
+     - reference current, 8 uA nominal, sunk by the macro
+   * - VREF
+     - in
+     - trim string reference, 1.2 V nominal, loaded only in trim mode
+   * - CLK
+     - in
+     - 1 MHz, used only in trim mode
+   * - TRIM
+     - in
+     - high selects trim mode; low resets the trim logic and selects FUSE
+   * - FUSE[64:0]
+     - in
+     - fuse word, applied in normal mode
+   * - IOUT
+     - out
+     - sink current, compliance 0.6 to 1.2 V
+   * - TRIM_WORD[64:0]
+     - out
+     - trim word, valid while DONE is high
+   * - DONE
+     - out
+     - trim finished
+   * - TRIM_ERR
+     - out
+     - the word must be rejected, because a search ended at an end code or a cell code was clamped
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.95 V
+
+Modes
+-----
+
+In normal mode (TRIM low) the trim logic is held in reset. CODE is decoded to the 21 steering switches, the word on FUSE sets the gain and cell trims, DUMP is tied to VDD, and the resistor string carries no current. The output follows a code change within the settling time given below. CLK may be stopped.
+
+In trim mode (TRIM high) DUMP is switched to the sense resistor. The cell under test is steered to DUMP and every other cell and bit to IOUT, so only that cell flows through the sense resistor. The comparator compares the sense node with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The DAC changes state on rising edges of CLK, the comparator decides on the falling edge, and the logic samples the decision on the next rising edge, so every decision sees 500 ns of settling.
+
+Trim sequence
+-------------
+
+TRIM must be low while VDD ramps and for two clock periods before it rises. The reset is released through two flops on CLK, and DONE rises 90 clocks after TRIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - Action
+   * - reset release
+     - 2
+     - two flops on CLK release the logic
+   * - settle
+     - 4
+     - gain code 16 and every cell code 8; the bias settles
+   * - gain search
+     - 19
+     - successive approximation of the 5-bit gain with cell 0 at code 4, so the gain rounds to the nearest code; bits 3 and 2 get 5 clocks each, the others 3
+   * - hold
+     - 4
+     - the bias settles at the found gain
+   * - cell search
+     - 60
+     - successive approximation of each cell's 4-bit code, one clock a bit
+   * - normalise
+     - 1
+     - every code is shifted so that the mean code is 8; DONE rises
+
+TRIM_ERR rises with DONE when the gain or a cell search ended at code 0 or at its top code, or when the normalisation had to clamp a cell code. A state outside the sequence returns to the start on the next clock, so no power-up state can raise DONE with a word that was never searched. TRIM dropped at any time returns the macro to normal mode at once.
+
+Trim word
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Stored
+   * - 4:0
+     - gain code, 0 to 31
+     - bit 4 inverted
+   * - 5+4k+3 : 5+4k
+     - code of MSB cell k (k = 0 to 14), 0 to 15
+     - bit 3 inverted
+
+Because gain bit 4 and bit 3 of every cell code are stored inverted, a blank word (all zeros) decodes to mid gain (code 16) and every cell at code 8, which is monotonic untrimmed. A cell code moves its cell by 1/8 LSB a code, from -1 LSB at code 0 to +7/8 LSB at code 15. The gain moves the unit current by 1.52 to 1.57 % a code, from 0.82 to 1.32 of its value at code 13.
+
+Integration
+-----------
+
+- **Supply.** VDD of 1.7 to 1.95 V. In normal mode the macro draws the output current plus its bias (see Electrical characteristics).
+- **IREF and VREF.** IREF sets the unit current through the trimmed mirror, and VREF with the on-macro string sets the trim target, so the trimmed output scales with VREF over the string's resistance. Both must be the same in production trim and in use. VREF is loaded only while TRIM is high.
+- **Fuses.** The 65 bits of TRIM_WORD are blown as read when DONE is high and TRIM_ERR is low, and return on FUSE[64:0]. An unprogrammed fuse reads 0.
+- **Production procedure.** The Tcl package ``kautrim::production`` in ``tcl/`` drives the part through a tester interface: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word and TRIM_ERR, writes the fuse map, applies the word on FUSE and lowers TRIM. It fails after 100 clocks without DONE, rejects a word flagged by TRIM_ERR, and writes no map when a pin or the word cannot be read.
+- **Output.** IOUT must stay within 0.6 to 1.2 V. The benches load it with 2 kOhm to 1.0 V and 10 pF for settling.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the whole CI run of 22:24 on 2026-12-21 (commit 8fd47e7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. No figure comes from the model yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Value
+   * - INL after trim
+     - tt, 16 mismatch samples
+     - 0.5 LSB
+     - 0.254 LSB
+   * - INL after trim
+     - ss and ff at -40 and 125 C, words found at 27 C
+     - 0.8 LSB
+     - 0.202 LSB
+   * - DNL after trim
+     - as above, no missing code
+     - 0.5 LSB
+     - 0.180 LSB
+   * - INL before trim
+     - tt, 16 mismatch samples
+     - 1 LSB (aim)
+     - 0.305 LSB
+   * - full-scale shift
+     - IOUT 0.6 to 1.2 V, ss, -40 C
+     - 62.5 nA
+     - 1.80 nA
+   * - settling to 0.5 LSB
+     - code 0 to 1023 into 2 kOhm to 1.0 V with 10 pF, ss
+     - 2 us
+     - 0.194 us
+   * - supply power
+     - normal mode, full scale, tt, 1.8 V
+     - 0.2 mW
+     - 0.065 mW (0.303 mW at code 0)
+   * - trim sequence
+     - whole macro, every corner, 2 samples each
+     - 100 clocks
+     - 90 clocks
+   * - cell spread after trim
+     - through FUSE, every corner
+     - 0.25 LSB
+     - 0.069 LSB
+   * - INL and DNL of the trimmed word
+     - through FUSE, IOUT 0.6 and 1.2 V, every corner
+     - 0.5 LSB
+     - 0.263 and 0.198 LSB
+   * - gain trim step
+     - every corner
+     - 1.2 to 1.6 %
+     - 1.52 to 1.57 %
+   * - comparator input noise
+     - estimated from .noise, every corner
+     - 100 uV
+     - 84.8 uV
+   * - trim logic timing
+     - routed, ss at 1.60 V and ff at 1.95 V, 5 % derate
+     - 0 ns slack
+     - 597 ns setup, 0.105 ns hold
+
+The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode. The INL and DNL over every code, INL against a process gradient, supply power against code, the settling step and the trim sequence are not plotted yet: their plots come from the Verilog-A model and its records, which are not built.
+
+Layout
+------
+
+.. image:: kautrim_array.png
+
+The unit array with its 21 cascodes, drawn by ``layout/kautrim_array.tcl``: 64 columns by 16 rows of units in a ring of dummies, each MSB cell in a common-centroid pattern about the centre, the cascodes in a column at the side. It passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS with every unit device one by one.

@@ -23,7 +23,7 @@ Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It prog
 
 The array holds 15 thermometer MSB cells of 64 units and six binary bits. A unit is two series 0.7/16.8 um nfet_01v8 devices, each its own instance, so that every device draws its own mismatch sample. Each cell and bit has one cascode and one differential switch pair that steers its current to IOUT or to the DUMP bus. The 64th unit of each MSB cell and three fractions of a unit (1/2, 1/4 and 1/8) always conduct and are steered either into the cell or to a bypass, which gives each cell a 4-bit trim in steps of 1/8 LSB from -1 to +7/8 LSB. The bias is a wide-swing cascode mirror from IREF with a geometric 5-bit gain trim of about 1.55 % a step, from 0.82 to 1.32 of the ratio-one code 13, so that the trim reaches the string's target at every crossing of the process, resistor, supply and temperature ranges. The array is drawn (see Layout below) and every bench that holds it simulates its extraction.
 
-In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test is steered to DUMP and all others to IOUT. The comparator compares the sense node, four string segments below VREF, with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain first with cell 0 at code 4, then each cell, normalises the word so that the mean cell code is 8, and raises DONE after 90 clocks of the 1 MHz clock, with TRIM_ERR when a search ended at an end code or the normalisation had to clamp a cell code. The block designs are described in [doc/design.rst](doc/design.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures](doc/failures).
+In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test is steered to DUMP and all others to IOUT. The comparator compares the sense node, four string segments below VREF, with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain first with cell 0 at code 4, then each cell, normalises the word so that the mean cell code is 8, and raises DONE after 90 clocks of the 1 MHz clock, with TRIM_ERR when a search ended at an end code or the normalisation had to clamp a cell code. The macro's reference manual is [doc/datasheet.rst](doc/datasheet.rst). The block designs are described in [doc/design.rst](doc/design.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures](doc/failures).
 
 ## Pins
 
@@ -53,15 +53,15 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Trim logic
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from `signoff sim` runs of the three benches on 2026-12-21 (21:34 for the two Icarus benches, 21:55 to 22:10 for the flow), on this host.
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 22:24 on 2026-12-21 described under Results, and equal those of `signoff sim` runs of the three benches earlier that evening.
 
 | Bench | What it does | Figure |
 |---|---|---|
 | logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
-| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset, 0 runs with DONE at a clock other than 90 or with a word other than the searched one |
+| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done) |
 | logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.105 ns, 0 route violations |
 
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slowest library lies at 1.60 V, below the macro's 1.7 V, and its fast one at the highest supply and -40 C, where hold is tightest. The flow took 15.5 minutes on this host (host-speed 12.4 s), most of it in detailed routing.
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slowest library lies at 1.60 V, below the macro's 1.7 V, and its fast one at the highest supply and -40 C, where hold is tightest. The flow took 13.9 minutes in that CI run (host-speed 9.3 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 (host-speed 12.4 s), most of it in pin access and detailed routing.
 
 The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
 
@@ -71,7 +71,7 @@ The production procedure is the Tcl package `kautrim::production` in `tcl/`. It 
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit e0ab34a with an empty HOME, started at 16:39 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 30 of 37 items, the seven that failed are all in the pending list, and its planted fault was caught. The run took 129 minutes, past CI's two hours (see Run time and memory below). Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of its run folder for trim_inl tt sample 1), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure is the same as in that run of 10:00 but one: the worst INL before trim moved from 0.302 LSB (tt sample 1) to 0.305 LSB (tt sample 2). The DC benches now solve each state from the one before and drive the pins from sources; on the schematic, a check of samples 1 and 2 had moved that figure by at most 0.0005 LSB, and the larger move in this run was not looked into.
+All figures below come from one whole `.ci/run` in a fresh clone of commit 8fd47e7 with an empty HOME, started at 22:24 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 91 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 36 of 38 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 that day), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole run of 16:39 that day, which ran without huge pages (see Run time and memory).
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -117,35 +117,36 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure was 11.2 and 11.4 s on the afternoon of 2026-12-21 (10.5 to 16.2 s in earlier readings), so it is one of the slow hosts. The whole `.ci/run` of commit e0ab34a, in a fresh clone with an empty HOME, started at 16:39:19 and printed a wall time of 7,750 s: 129 minutes, 9 past CI's 120, so it would have timed out there. A trim sequence started earlier for a check ran beside it until 16:46. The wall times below are from that run's log, and each ngspice run's CPU time and peak memory from a process list sampled every 20 s.
+This host's `../shared/tools/host-speed` figure was 9.3 s just before the run of 22:24 on 2026-12-21 (9.3 to 16.2 s in readings that day), so it is one of the slow hosts. That whole `.ci/run` of commit 8fd47e7, in a fresh clone with an empty HOME, printed a wall time of 5,481 s, 91 minutes, against the 100 aimed at on a slow host and CI's limit of 120. Nothing else ran on the host meanwhile but a few seconds of Tcl tests. The wall times below are from that run's process list, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
 
-`make all`, the tests and signoff's extraction of the array took the first 4 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 16:43 to 17:12, at 239 to 409 s of CPU each for trim_inl and 265 to 551 s for trim_temp (709 to 931 s and 549 to 1,084 s in the run of 10:00 that morning); the array's configuration ran beside them and passed. The six trim sequences started between 17:11 and 17:13 and ended by about 18:45, at 4,313 to 5,045 s of CPU each, with the short benches in the seventh slot meanwhile. The macro's spec check ended after 7,411 s, and its planted fault took 212 s more.
+`make all`, the tests and signoff's extraction of the array took the first 4 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 22:28 to 22:49, at 166 to 318 s of CPU each for trim_inl and 132 to 479 s for trim_temp, and the array's configuration ran beside them and passed. The six trim sequences started at 22:48 and ended by 23:51, at 3,167 to 3,679 s of CPU each, with the short benches and the logic's flow in the seventh slot meanwhile. The macro's spec check ended after 5,229 s and its two planted faults took 156 s more.
 
-The DC runs got faster because the trim search no longer solves each state from gmin stepping: every state is a point of one paused and resumed DC sweep that starts from the point before it, with the comparator's inputs on sources of their own that the search sets to the solved tap and sense voltages (exact in DC, where the comparator's gates draw no current; the attempts and the checks of equivalence are in [doc/failures/ci-run-time.rst](doc/failures/ci-run-time.rst)). A trim sequence no longer grows past 3.1 GB, because the tester now keeps the list of saved vectors that its `delete all` used to remove. The planted circuit fault is caught by the trim cell's own weighting check, because as the baseline of a spec-row fault signoff reruns the whole specification. The trim sequences now hold the run: their transients ran at about 40 to 90 s a clock with seven simulations at a time (read from the stop times the benches set, sampled by hand), against about 28 s of CPU with two or three beside them, because the runs contend for memory (each carries the kit's models once for every device instance, about 3 GB). The figure aimed at, 45 minutes on the host that timed the first landing and about 100 here, is missed and stands in the pending list as ci_time.
+Since the run of 16:39 that day (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 105 minutes at 9.3 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
 
-After a review of the change, one check was added (each stepped DC point must add a point to the sweep, so that no value is read from the point before), and a second whole `.ci/run` of that commit, 0ad539b, in a fresh clone with an empty HOME, started at 18:56 with a host-speed figure of 10.7 s just before it. It was stopped with the session that started it before it finished, so it gave no verdict or wall time; its first seven trim_inl runs had given the same figures as the run of 16:39. CI's own run of the landing that followed (commit abc3439, the same code) passed in 6,747 s, 112 minutes: within CI's two hours, but past the 100 minutes aimed at on a slow host. A fourth round of attempts the same evening (host-speed 12.4 s) found where a sequence spends its transient and did not change a bench; it is in the failure note.
-
-Memory peaked at 23.6 GB used at 16:45, while the check's sequence still ran beside the first seven DC runs, and the 16 GB swap file that `.ci/run` makes was not touched.
+Memory peaked at 22.4 GB used at 22:33, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run and in the run of 16:39, and the flow's 45 minutes are 2.9 times its 15.5 minutes in the `signoff sim` run.
 
 | Bench | Runs | CPU time per run | Longest wall time | Peak memory |
 |---|---|---|---|---|
-| trim_sequence | 6 | 4,313 to 5,045 s | 91.5 min | 3.12 GB |
-| function | 3 | 981 to 1,057 s | 20.2 min | 3.11 GB |
-| trim_temp | 16 | 265 to 551 s | 9.2 min | 2.89 GB |
-| comparator | 1 | 489 s | 8.1 min | 2.70 GB |
-| trim_inl | 16 | 239 to 409 s | 7.2 min | 2.79 GB |
-| settle | 1 | 382 s | 7.2 min | 3.11 GB |
-| power | 1 | 238 s | 3.7 min | 3.11 GB |
-| compliance | 1 | 175 s | 3.4 min | 3.11 GB |
-| gain_trim | 3 | 101 to 140 s | 2.4 min | 2.55 GB |
-| trim_cell | 3 | 116 to 124 s | 2.0 min | 2.71 GB |
-| bias_loop | 3 | 86 to 101 s | 1.7 min | 2.71 GB |
-| unit_match | 4 | 56 to 75 s | 1.0 min | 2.69 GB |
-| comparator_offset | 11 | 24 to 50 s | 0.7 min | 0.07 GB |
-| gain_crossing | 1 (three crossings, one simulation each) | 14 to 28 s a simulation | 1.4 min for the three | 2.92 GB |
-| array_match (array configuration) | 4 | 21 to 30 s | 0.3 min | 2.40 GB |
+| trim_sequence | 6 | 3,167 to 3,679 s | 61.5 min | 3.13 GB |
+| function | 3 | 640 to 933 s | 15.6 min | 3.11 GB |
+| logic_flow | 1 | (OpenROAD, not sampled) | 13.9 min | not sampled |
+| trim_temp | 16 | 132 to 479 s | 8.2 min | 2.90 GB |
+| comparator | 1 | 339 s | 5.4 min | 2.71 GB |
+| trim_inl | 16 | 166 to 318 s | 5.1 min | 2.80 GB |
+| settle | 1 | 234 s | 3.7 min | 3.11 GB |
+| power | 1 | 150 s | 2.4 min | 3.11 GB |
+| compliance | 1 | 114 s | 1.7 min | 3.11 GB |
+| bias_loop | 3 | 70 to 88 s | 1.4 min | 2.71 GB |
+| gain_trim | 3 | 54 to 88 s | 1.4 min | 2.55 GB |
+| trim_cell | 3 | 75 to 91 s | 1.4 min | 2.71 GB |
+| unit_match | 4 | 25 to 46 s | 0.7 min | 2.70 GB |
+| gain_crossing | 1 (three crossings, one simulation each) | 15 to 25 s a simulation | 0.3 min for the three | 2.93 GB |
+| comparator_offset | 11 | 11 to 32 s | 0.3 min | 0.08 GB |
+| logic_reset | 1 | (Icarus, not sampled) | 0.3 min | not sampled |
+| logic_bench | 1 | (Icarus, not sampled) | 0.1 min | not sampled |
+| array_match (array configuration) | 4 | 11 to 23 s | 0.3 min | 2.41 GB |
 
-The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end. After this run each bench's `minutes` in `signoff/kautrim.toml` was raised where needed to at least 2.5 times its longest wall time plus a minute (trim_sequence 240, function 55, settle 20, compliance 12, gain_trim 8); the run itself had the lower limits (215, 40, 15, 10 and 6), and every run finished within them.
+The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end; those of the three logic benches run from the first to the last file of their run folders.
 
 ## Use
 
