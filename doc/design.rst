@@ -40,7 +40,7 @@ Trim logic
 
 ``rtl/kautrim_ctrl.sv`` decodes the code, multiplexes FUSE in normal mode and runs the trim sequence in trim mode. TRIM low resets the logic at once, and the reset is released through two flops on CLK. TRIM must be low while VDD ramps and for two clock periods before it rises, and the production procedure holds it so. A state outside the sequence (codes 6 and 7) returns to the start on the next clock. The gain is searched by successive approximation on cell 0 held at code 4, with 3 clocks for bits 4, 1 and 0 and 5 clocks for bits 3 and 2, then each cell is searched at one clock a bit. The mean cell code, rounded half up, is moved back to 8, and DONE rises 90 clocks after TRIM with TRIM_ERR when a search ended at an end code or a cell code had to be clamped to 0 or 15 by that shift. In ngspice the logic runs in d_cosim on Icarus behind ``rtl/kautrim_ctrl_cosim.sv``, and ``spice/kautrim_logic.spice`` drives every output through a kit buffer (sky130_fd_sc_hd__buf_1).
 
-The logic is verified on its own in Icarus by ``benches/logic_bench.tcl`` and ``benches/logic_reset.tcl``, both around ``benches/logic_tb.sv``. Its analog part is a behavioural model with the same equations as the Tcl model that ``tcl/logic_sim.tcl`` searches with ``tcl/trim_search.tcl``, so that each case's word from the RTL can be compared with the Tcl search of the same cells, offset and target (cases in ``tests/cases/logic_cases.txt``). The comparator decides on the falling edge, as on transistors. Power-up is modelled by depositing a state and random register contents while TRIM is still unknown, then driving TRIM low, because the RTL's asynchronous reset acts on the edge. ``benches/logic_flow.tcl`` runs the kit's stock OpenROAD flow on ``kautrim_ctrl`` with ``flow/config.mk`` and ``flow/kautrim_ctrl.sdc`` at one thread and times the routed design again at both libraries with its extracted wires. The flow's slow library is ss at -40 C and 1.60 V, below the macro's 1.7 V, because the kit's standard cells have none at 1.7 V, and its fast library is ff at -40 C and 1.95 V.
+The logic is verified on its own in Icarus by ``benches/logic_bench.tcl`` and ``benches/logic_reset.tcl``, both around ``benches/logic_tb.sv``. Its analog part is a behavioural model with the same equations as the Tcl model that ``tcl/logic_sim.tcl`` searches with ``tcl/trim_search.tcl``, so that each case's word from the RTL can be compared with the Tcl search of the same cells, offset and target (cases in ``tests/cases/logic_cases.txt``). The comparator decides on the falling edge, as on transistors. Power-up is modelled by depositing a state and random register contents while TRIM is still unknown, then driving TRIM low, because the RTL's asynchronous reset acts on the edge. ``benches/logic_flow.tcl`` runs the kit's stock OpenROAD flow on ``kautrim_ctrl`` with ``flow/config.mk`` and ``flow/kautrim_ctrl.sdc`` at one thread and times the routed design again at both libraries with its extracted wires. The flow's slow library is ss at -40 C and 1.60 V, below the macro's 1.7 V, because the kit's standard cells have none at 1.7 V, and at 1.60 V they are slower cold than at 100 C. Its fast library is ff at 100 C and 1.95 V, faster than ff at -40 C (an inverter's smallest rise delay is 18.2 ps against 20.4 ps), so hold is judged where it is tightest.
 
 Verification
 ------------

@@ -59,9 +59,9 @@ The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around 
 |---|---|---|
 | logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
 | logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done) |
-| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.105 ns, 0 route violations |
+| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.105 ns, 0 route violations |
 
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slowest library lies at 1.60 V, below the macro's 1.7 V, and its fast one at the highest supply and -40 C, where hold is tightest. The flow took 13.9 minutes in that CI run (host-speed 9.3 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 (host-speed 12.4 s), most of it in pin access and detailed routing.
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 13.9 minutes in that CI run (host-speed 9.3 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 (host-speed 12.4 s), most of it in pin access and detailed routing.
 
 The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
 
