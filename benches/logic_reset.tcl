@@ -11,11 +11,15 @@ set phases {3 250 499 501 750 997}
 set runs 0
 set unknown 0
 set unsearched 0
+set abnormal 0
 set not_run 0
 proc judge {label result dropping} {
-    global runs unknown unsearched not_run searched
+    global runs unknown unsearched abnormal not_run searched
     incr runs
     incr unknown [dict get $result unknown]
+    if {[dict get $result bad_normal] > 0} {
+        incr abnormal
+    }
     if {$dropping && ![dict get $result dropped]} {
         incr not_run
         puts "$label: TRIM was never dropped"
@@ -59,3 +63,4 @@ if {$not_run > 0} {
 puts "runs = $runs"
 puts "unknown_outputs = $unknown"
 puts "unsearched_done = $unsearched"
+puts "normal_mode_misses = $abnormal"
