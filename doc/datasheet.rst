@@ -117,7 +117,7 @@ Integration
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 22:24 on 2026-12-21 (commit 8fd47e7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. No figure comes from the model yet.
+The figures come from the whole CI run of 00:01 on 2026-12-22 (commit e9f2886), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. No figure comes from the model yet.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +175,9 @@ The figures come from the whole CI run of 22:24 on 2026-12-21 (commit 8fd47e7), 
      - 100 uV
      - 84.8 uV
    * - trim logic timing
-     - routed, ss at 1.60 V and ff at 1.95 V, 5 % derate
+     - routed, ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, 5 % derate
      - 0 ns slack
-     - 597 ns setup, 0.105 ns hold
+     - 597 ns setup, 0.112 ns hold
 
 The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode. The INL and DNL over every code, INL against a process gradient, supply power against code, the settling step and the trim sequence are not plotted yet: their plots come from the Verilog-A model and its records, which are not built.
 

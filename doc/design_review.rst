@@ -56,7 +56,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - TRIM released the reset at any phase of CLK, so some flops could start an edge late and DONE might never rise.
      - low
      - Reset asserted by TRIM at once and released through two flops on CLK.
-     - ``logic_reset`` raises and drops TRIM at six phases of CLK in every state and forces every state at power-up (rows ``logic_reset`` and ``logic_reset_done``).
+     - ``logic_reset`` raises and drops TRIM at six phases of CLK in every state and forces every state at power-up (rows ``logic_reset``, ``logic_reset_done`` and ``logic_reset_normal``).
    * - C1
      - No bench applied a found word through the FUSE pins. A FUSE path that reversed the three low bits of each cell code passed every row, because the mid word and the all-zeros word decode the same and the sequence measured its cells with TRIM still high. A cell fused at code 9 would return as code 12, 3/8 LSB high.
      - high
@@ -115,7 +115,7 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L6
      - On a 2.0 GHz host a trim_inl run took 580 to 670 s against 245 to 265 s where it was timed, so trim_sequence passed its 25-minute limit and the whole CI took about three hours.
      - high
-     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list. A second round traced the cost of an operating point to ngspice's HSPICE compatibility, which solves every point of a DC sweep from gmin stepping, and to a warm Newton failure that the comparator's first stage brings into the core. A third round stepped the trim search warm through one paused DC sweep, with the comparator's inputs on sources of their own set to the solved tap and sense voltages, which cut a DC run to 205 to 551 s of CPU under seven simulations at a time (549 to 1,084 s before), and stopped the sequences from saving every node. The trim sequences, whose transient is not shorter, then held the whole run: the run of 16:39 on 2026-12-21 took 129 minutes, 9 past CI's 120. A fourth round found a clock's cost at its two edges and had glibc's malloc ask for transparent huge pages; the run of 22:24 that day took 91 minutes at a host-speed figure of 9.3 s, within the 100 aimed at, but about 160 minutes by the same scaling at the slowest reading of this host, so the row stays open.
+     - The trim sequence measures its word in 44 windows of 1 us, the benches simulate the extracted array without its shorted dummies and with joined cascode fingers, ``bias_loop`` starts from its operating point, ``gain_trim`` sweeps its codes as one DC sweep, and seven simulations run at a time so that all six trim sequences start in one wave. The cuts that were tried and dropped are in the notes on the DC search as one sweep and on the run time of the whole sign-off. On this host the whole run still passes CI's two hours, so the row stays open in the pending list. A second round traced the cost of an operating point to ngspice's HSPICE compatibility, which solves every point of a DC sweep from gmin stepping, and to a warm Newton failure that the comparator's first stage brings into the core. A third round stepped the trim search warm through one paused DC sweep, with the comparator's inputs on sources of their own set to the solved tap and sense voltages, which cut a DC run to 205 to 551 s of CPU under seven simulations at a time (549 to 1,084 s before), and stopped the sequences from saving every node. The trim sequences, whose transient is not shorter, then held the whole run: the run of 16:39 on 2026-12-21 took 129 minutes, 9 past CI's 120. A fourth round found a clock's cost at its two edges and had glibc's malloc ask for transparent huge pages; the run of 22:24 that day took 91 minutes at a host-speed figure of 9.3 s and the run of 00:01 on 2026-12-22 90 minutes at 9.2 s, within the 100 aimed at, but about 160 minutes by the same scaling at the slowest reading of this host, so the row stays open.
      - CI's wall time and each bench's time in the README, with the host-speed figure.
    * - L7
      - Each core run takes about 3 GB and a sequence about 4 GB, and one run was killed by the OOM killer.

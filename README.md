@@ -53,15 +53,15 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Trim logic
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 22:24 on 2026-12-21 described under Results, and equal those of `signoff sim` runs of the three benches earlier that evening.
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 00:01 on 2026-12-22 described under Results.
 
 | Bench | What it does | Figure |
 |---|---|---|
 | logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
-| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done) |
-| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.105 ns, 0 route violations |
+| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done), 0 runs that left normal mode while TRIM was low (row logic_reset_normal) |
+| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.112 ns, 0 route violations |
 
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 13.9 minutes in that CI run (host-speed 9.3 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 (host-speed 12.4 s), most of it in pin access and detailed routing.
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 14.9 minutes in that CI run (host-speed 9.2 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
 
 The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
 
@@ -71,7 +71,7 @@ The production procedure is the Tcl package `kautrim::production` in `tcl/`. It 
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit 8fd47e7 with an empty HOME, started at 22:24 on 2026-12-21, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 91 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 36 of 38 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 that day), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole run of 16:39 that day, which ran without huge pages (see Run time and memory).
+All figures below come from one whole `.ci/run` in a fresh clone of commit e9f2886 with an empty HOME, started at 00:01 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 90 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 37 of 39 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole runs of 16:39 on 2026-12-21, which ran without huge pages, and of 22:24 that evening (see Run time and memory).
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -117,34 +117,34 @@ The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 L
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure was 9.3 s just before the run of 22:24 on 2026-12-21 (9.3 to 16.2 s in readings that day), so it is one of the slow hosts. That whole `.ci/run` of commit 8fd47e7, in a fresh clone with an empty HOME, printed a wall time of 5,481 s, 91 minutes, against the 100 aimed at on a slow host and CI's limit of 120. Nothing else ran on the host meanwhile but a few seconds of Tcl tests. The wall times below are from that run's process list, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
+This host's `../shared/tools/host-speed` figure was 9.2 s just before the run of 00:01 on 2026-12-22 (8.1 to 16.2 s in readings of the two days), so it is one of the slow hosts. That whole `.ci/run` of commit e9f2886, in a fresh clone with an empty HOME, printed a wall time of 5,379 s, 90 minutes, against the 100 aimed at on a slow host and CI's limit of 120. A run of the commit before it (8fd47e7, started at 22:24 on 2026-12-21 at a host-speed figure of 9.3 s) took 5,481 s. Nothing else ran on the host during either but a few seconds of Tcl tests. The wall times below are from the run of 00:01, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
 
-`make all`, the tests and signoff's extraction of the array took the first 4 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 22:28 to 22:49, at 166 to 318 s of CPU each for trim_inl and 132 to 479 s for trim_temp, and the array's configuration ran beside them and passed. The six trim sequences started at 22:48 and ended by 23:51, at 3,167 to 3,679 s of CPU each, with the short benches and the logic's flow in the seventh slot meanwhile. The macro's spec check ended after 5,229 s and its two planted faults took 156 s more.
+`make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 00:04 to 00:22, at 149 to 268 s of CPU each for trim_inl and 146 to 406 s for trim_temp, and the array's configuration ran beside them and passed. The six trim sequences started at 00:21 and ended by 01:26, at 3,293 to 3,798 s of CPU each, with the short benches and the logic's flow in the seventh slot meanwhile. The macro's spec check ended after 5,162 s and its two planted faults took 139 s more.
 
-Since the run of 16:39 that day (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 105 minutes at 9.3 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
+Since the run of 16:39 on 2026-12-21 (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 104 minutes at 9.2 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
 
-Memory peaked at 22.4 GB used at 22:33, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run and in the run of 16:39, and the flow's 45 minutes are 2.9 times its 15.5 minutes in the `signoff sim` run.
+Memory peaked at 22.4 GB used at 00:08, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run and in the run of 16:39, and the flow's 45 minutes are 2.9 times its 15.5 minutes in the `signoff sim` run.
 
 | Bench | Runs | CPU time per run | Longest wall time | Peak memory |
 |---|---|---|---|---|
-| trim_sequence | 6 | 3,167 to 3,679 s | 61.5 min | 3.13 GB |
-| function | 3 | 640 to 933 s | 15.6 min | 3.11 GB |
-| logic_flow | 1 | (OpenROAD, not sampled) | 13.9 min | not sampled |
-| trim_temp | 16 | 132 to 479 s | 8.2 min | 2.90 GB |
-| comparator | 1 | 339 s | 5.4 min | 2.71 GB |
-| trim_inl | 16 | 166 to 318 s | 5.1 min | 2.80 GB |
-| settle | 1 | 234 s | 3.7 min | 3.11 GB |
-| power | 1 | 150 s | 2.4 min | 3.11 GB |
-| compliance | 1 | 114 s | 1.7 min | 3.11 GB |
-| bias_loop | 3 | 70 to 88 s | 1.4 min | 2.71 GB |
-| gain_trim | 3 | 54 to 88 s | 1.4 min | 2.55 GB |
-| trim_cell | 3 | 75 to 91 s | 1.4 min | 2.71 GB |
-| unit_match | 4 | 25 to 46 s | 0.7 min | 2.70 GB |
-| gain_crossing | 1 (three crossings, one simulation each) | 15 to 25 s a simulation | 0.3 min for the three | 2.93 GB |
-| comparator_offset | 11 | 11 to 32 s | 0.3 min | 0.08 GB |
+| trim_sequence | 6 | 3,293 to 3,798 s | 63.9 min | 3.13 GB |
+| logic_flow | 1 | (OpenROAD, not sampled) | 14.9 min | not sampled |
+| function | 3 | 724 to 837 s | 14.2 min | 3.12 GB |
+| trim_temp | 16 | 146 to 406 s | 6.8 min | 2.90 GB |
+| comparator | 1 | 360 s | 5.7 min | 2.71 GB |
+| trim_inl | 16 | 149 to 268 s | 4.4 min | 2.80 GB |
+| settle | 1 | 261 s | 4.4 min | 3.11 GB |
+| power | 1 | 189 s | 3.0 min | 3.11 GB |
+| gain_trim | 3 | 95 to 105 s | 1.7 min | 2.55 GB |
+| trim_cell | 3 | 97 to 115 s | 1.7 min | 2.71 GB |
+| compliance | 1 | 100 s | 1.4 min | 3.11 GB |
+| bias_loop | 3 | 72 to 79 s | 1.0 min | 2.71 GB |
+| unit_match | 4 | 25 to 41 s | 0.7 min | 2.70 GB |
+| gain_crossing | 1 (three crossings, one simulation each) | 6 to 23 s a simulation | 0.3 min for the three | 2.93 GB |
+| comparator_offset | 11 | 14 to 38 s | 0.3 min | 0.08 GB |
 | logic_reset | 1 | (Icarus, not sampled) | 0.3 min | not sampled |
 | logic_bench | 1 | (Icarus, not sampled) | 0.1 min | not sampled |
-| array_match (array configuration) | 4 | 11 to 23 s | 0.3 min | 2.41 GB |
+| array_match (array configuration) | 4 | 6 to 15 s | under 0.1 min | 2.40 GB |
 
 The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end; those of the three logic benches run from the first to the last file of their run folders.
 
