@@ -38,6 +38,10 @@ proc judge {label result dropping} {
 for {set state 0} {$state < 8} {incr state} {
     foreach phase $phases {
         set result [kautrim::logic_sim::run $program $case [dict create power_state $state seed [expr {$state + 1}] rise_phase $phase]]
+        if {![dict exists $result state_before_reset] || [dict get $result state_before_reset] ne $state} {
+            puts stderr "logic_reset: state $state was not forced at power-up"
+            exit 1
+        }
         judge "power-up state $state, rise at $phase ns" $result 0
     }
 }

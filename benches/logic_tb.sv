@@ -122,7 +122,10 @@ module logic_tb;
             dut.word = {$urandom, $urandom, $urandom};
             dut.error = 1'($urandom);
         end
-        #1 trim = 1'b0;
+
+        // the forced state read back before the reset clears it
+        #0.5 $display("state_before_reset %0d", dut.state);
+        #0.5 trim = 1'b0;
         #1 checking = 1'b1;
         bad_normal = 0;
         if (!normal_mode()) bad_normal++;

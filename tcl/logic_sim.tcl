@@ -64,7 +64,7 @@ proc kautrim::logic_sim::parse {output} {
     foreach line [split [string tolower $output] \n] {
         if {[regexp {^(done_clock|dropped|bad_normal|unknown) (\d+)$} $line -> name value]} {
             dict set result $name $value
-        } elseif {[regexp {^(trim_err|gain) (\d+|[xz])$} $line -> name value]} {
+        } elseif {[regexp {^(trim_err|gain|state_before_reset) (\d+|[xz])$} $line -> name value]} {
             dict set result $name $value
         } elseif {[regexp {^word ([0-9a-fxz]{17})$} $line -> value]} {
             dict set result word $value

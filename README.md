@@ -121,7 +121,7 @@ This host's `../shared/tools/host-speed` figure was 9.2 s just before the run of
 
 `make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 00:04 to 00:22, at 149 to 268 s of CPU each for trim_inl and 146 to 406 s for trim_temp, and the array's configuration ran beside them and passed. The six trim sequences started at 00:21 and ended by 01:26, at 3,293 to 3,798 s of CPU each, with the short benches and the logic's flow in the seventh slot meanwhile. The macro's spec check ended after 5,162 s and its two planted faults took 139 s more.
 
-Since the run of 16:39 on 2026-12-21 (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 104 minutes at 9.2 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
+Since the run of 16:39 on 2026-12-21 (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side (22:18 to 22:23 on 2026-12-21, beside seven DC runs) took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 104 minutes at 9.2 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
 
 Memory peaked at 22.4 GB used at 00:08, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run and in the run of 16:39, and the flow's 45 minutes are 2.9 times its 15.5 minutes in the `signoff sim` run.
 
