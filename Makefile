@@ -21,11 +21,17 @@ CROSSING ?= ff_high_hot
 BUILD := build
 RTL := rtl/kautrim_ctrl.sv rtl/kautrim_ctrl_cosim.sv
 
-.PHONY: all rtl netlists test signoff check trim-weights logic-check sequence crossings clean
+.PHONY: all rtl model netlists test signoff check trim-weights logic-check sequence crossings clean
 
-all: rtl netlists
+all: rtl netlists model
 
 rtl: $(BUILD)/rtl/kautrim_ctrl.vvp
+
+model: $(BUILD)/model/kautrim.osdi
+
+$(BUILD)/model/kautrim.osdi: model/kautrim.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 $(BUILD)/rtl/kautrim_ctrl.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
