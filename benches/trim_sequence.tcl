@@ -1,7 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require kautrim::production
-foreach library {dc_bench linearity} {
+foreach library {macro_deck linearity} {
     source [file join $root tcl $library.tcl]
 }
 
@@ -10,48 +10,7 @@ set supply [kautrim::dcbench::environment SIGNOFF_VDD]
 set settle 1e-6
 
 # deck of the whole macro, driven by the production procedure through a pipe
-set text "trim sequence on the whole macro\n"
-append text ".include [kautrim::dcbench::environment SIGNOFF_HEADER]\n"
-append text ".include [kautrim::dcbench::environment SIGNOFF_NETLIST]\n"
-foreach block {kautrim kautrim_core kautrim_logic} {
-    append text ".include [file join $root spice $block.spice]\n"
-}
-append text ".model kautrim_ctrl_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build rtl kautrim_ctrl.vvp]\"\]\n"
-
-# the macro comes first, so its mismatch draws equal those of the dc search
-append text "xdut [kautrim::dcbench::macro_ports] kautrim\n"
-append text ".include [file join $root benches supplies.spice]\n"
-
-append text {.option klu
-
-* tester clock, gated while low by a kit and2
-vclock_free clock_free 0 pulse(0 {vdd} 1u 2n 2n 0.498u 1u)
-vclock_enable clock_enable 0 dc 0
-xgate clock_free clock_enable 0 0 vpwr vpwr clock_gated sky130_fd_sc_hd__and2_1
-rclk clock_gated clk 1k
-vtrim trim_source 0 dc 0
-rtrim trim_source trim 10k
-
-* regulator feedback node
-vload load 0 1.0
-rload load iout 2k
-cload iout 0 10p
-}
-for {set bit 0} {$bit < 65} {incr bit} {
-    append text "vfuse$bit fuse_source$bit 0 dc 0\nrfuse$bit fuse_source$bit fuse$bit 10k\n"
-}
-for {set bit 0} {$bit < 10} {incr bit} {
-    append text "vcode$bit code_source$bit 0 dc 0\nrcode$bit code_source$bit code$bit 10k\n"
-}
-append text ".end\n"
-
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $handle
-set deck [file join $folder sequence.sp]
-set handle [open $deck w]
-puts -nonewline $handle $text
-close $handle
+set deck [kautrim::macro::write_deck "trim sequence on the whole macro" sequence.sp]
 
 # production trim, then the word through the fuse pins in normal mode, its
 # segments measured with the output held at each end of the compliance range
