@@ -82,6 +82,19 @@ crossings: all
 	$(SIGNOFF) sim crossings/kautrim_crossings.toml trim_sequence --corner $(CROSSING) \
 		--out $(BUILD)/crossings/sequence
 
+# outside CI: the model's trim records of every fitted corner in doc/records, about half a
+# minute a corner; RECORDS_PARAMETERS, RECORDS_OUT and RECORDS_WORK point a trial elsewhere
+RECORDS_PARAMETERS ?= $(wildcard doc/records/model_parameters_*.txt)
+RECORDS_OUT ?= doc/records
+RECORDS_WORK ?= $(BUILD)/records
+
+.PHONY: records
+records: model
+	@test -n "$(RECORDS_PARAMETERS)" || { echo "records: no doc/records/model_parameters_*.txt to run"; exit 1; }
+	for parameters in $(RECORDS_PARAMETERS); do \
+		$(TCLSH) benches/model_records.tcl -parameters $$parameters -out $(RECORDS_OUT) -work $(RECORDS_WORK) || exit 1; \
+	done
+
 clean:
 	rm -rf $(BUILD)
 
