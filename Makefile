@@ -95,6 +95,16 @@ records: model
 		$(TCLSH) benches/model_records.tcl -parameters $$parameters -out $(RECORDS_OUT) -work $(RECORDS_WORK) || exit 1; \
 	done
 
+# outside CI: the datasheet's plots in doc/plots, from doc/records with a model_agree run folder
+# and from a settle and a trim_sequence run folder, for example
+# make plots SETTLE_RUN=build/runs/spec/settle/tt; each run folder is printed under its plot
+PLOT_CORNER ?= tt
+
+.PHONY: plots
+plots:
+	$(TCLSH) doc/plots.tcl -corner $(PLOT_CORNER) $(if $(AGREE_RUN),-records doc/records -agree $(AGREE_RUN)) \
+		$(if $(SETTLE_RUN),-settle $(SETTLE_RUN)) $(if $(SEQUENCE_RUN),-sequence $(SEQUENCE_RUN))
+
 clean:
 	rm -rf $(BUILD)
 

@@ -49,6 +49,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 save i(vload)
 tran 5n 16u
 let sink = -i(vload)
+wrdata sink.txt sink
 meas tran final avg sink from=15u to=16u
 meas tran zero avg sink from=9u to=10u
 let lsb = (final - zero) / 1023

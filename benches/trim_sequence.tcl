@@ -20,7 +20,7 @@ set stop [expr {2.75e-6 + 103e-6 + ([llength $codes] * [llength $volts_list] + 2
 set tester [kautrim::ngspice_tester::create $deck -stop $stop -supply $supply]
 
 # only the measured nodes are kept: a whole-circuit save grows past 4 GB by DONE
-set saved {i(vload) v(done) v(trim_err)}
+set saved {i(vload) v(done) v(trim_err) v(xdut.xcore.sense) v(xdut.cmp)}
 for {set bit 0} {$bit < 65} {incr bit} { lappend saved v(word$bit) }
 {*}$tester save {*}$saved
 
@@ -60,6 +60,13 @@ foreach volts $volts_list {
     set cells [lindex $segments 1]
     puts "cells through fuse at $volts V [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
     set spread [expr {max($spread, [kautrim::linearity::cell_spread $cells])}]
+}
+
+# waveform for the datasheet's plot
+{*}$tester send "set wr_singlescale"
+set reply [{*}$tester send "wrdata [file join $folder sequence_waveform.txt] v(xdut.xcore.sense) v(xdut.cmp) v(done)"]
+if {[string trim $reply] ne ""} {
+    puts "trim_sequence: no waveform written: [string trim $reply]"
 }
 {*}$tester close
 
