@@ -114,10 +114,33 @@ Integration
 - **Production procedure.** The Tcl package ``kautrim::production`` in ``tcl/`` drives the part through a tester interface: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word and TRIM_ERR, writes the fuse map, applies the word on FUSE and lowers TRIM. It fails after 100 clocks without DONE, rejects a word flagged by TRIM_ERR, and writes no map when a pin or the word cannot be read.
 - **Output.** IOUT must stay within 0.6 to 1.2 V. The benches load it with 2 kOhm to 1.0 V and 10 pF for settling.
 
+Behavioural model
+-----------------
+
+``model/kautrim.va`` models the macro in normal mode for system simulation. It is compiled with OpenVAF (``make model``) and loaded in ngspice with ``pre_osdi build/model/kautrim.osdi``, and it is instantiated with the pins IOUT, VDD, VSS, CODE0 to CODE9 and FUSE0 to FUSE64 in that order. A CODE or FUSE pin reads high above half of VDD. The model is static: it gives the settled output current of the applied code and word, with each segment's output conductance, and has no trim mode, no settling and no supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - cell0 to cell14
+     - each MSB cell's current at trim code 0, at the reference gain code and IOUT of 0.9 V
+   * - trimK_0 to trimK_3
+     - the current that each trim bit of cell K adds
+   * - bit0 to bit5, zero
+     - each binary bit's current and the current at code 0
+   * - g_cellK, g_bitJ, g_zero
+     - each segment's output conductance about 0.9 V
+   * - gain_ratio, gain_reference
+     - the current ratio of one gain step and the gain code at which the currents were taken
+
+The parameters of a given corner and mismatch sample are fitted from DC runs of the analog core by ``tcl/model_fit.tcl``. Fitted sets of the three corners, with no mismatch, are kept in ``doc/records``.
+
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 00:01 on 2026-12-22 (commit e9f2886), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. No figure comes from the model yet.
+The figures come from the whole CI run of 00:01 on 2026-12-22 (commit e9f2886), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample, in ``signoff sim`` runs between 04:02 and 04:50 and a ``make records`` run at 03:53 on 2026-12-22, on the commit that added the model (README, Model).
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +201,51 @@ The figures come from the whole CI run of 00:01 on 2026-12-22 (commit e9f2886), 
      - routed, ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, 5 % derate
      - 0 ns slack
      - 597 ns setup, 0.112 ns hold
+   * - INL after trim, model
+     - the macro's search run on the model, every corner, 2 samples each
+     - 0.5 LSB
+     - 0.182 LSB
+   * - INL after trim, model
+     - 64 samples of 0.8 % unit mismatch at each corner (make records)
+     - 0.5 LSB
+     - 0.239 LSB
+   * - model against transistors
+     - end-point INL at the 32 boundary codes, whole macro through FUSE, every corner, 2 samples each
+     - 0.1 LSB
+     - 0.055 LSB
 
-The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode. The INL and DNL over every code, INL against a process gradient, supply power against code, the settling step and the trim sequence are not plotted yet: their plots come from the Verilog-A model and its records, which are not built.
+The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode.
+
+Characteristic curves
+---------------------
+
+The plots are drawn by ``doc/plots.tcl`` (``make plots``) with gnuplot from the records in ``doc/records`` and from run folders of ``signoff sim``, and each names its source under the plot.
+
+.. image:: plots/linearity_tt.png
+
+INL and DNL over every code at tt and IOUT 0.9 V from the model, fitted with no mismatch and given random unit mismatch of 0.8 % from seed 1 (``make records`` of 03:53 on 2026-12-22), with the blank word and after the model's own trim. Below them the model is compared with the whole macro at the 32 boundary codes with the model's fitting word (model_agree, tt sample 1, signoff sim at 04:15 on 2026-12-22).
+
+.. image:: plots/montecarlo_tt.png
+
+INL and DNL before and after trim over 64 samples of 0.8 % unit mismatch at tt (model, same records).
+
+.. image:: plots/gradients_tt.png
+
+INL against a linear and a quadratic threshold gradient across the array, before and after trim (model, same records). The common-centroid placement cancels the linear gradient in every cell, and a quadratic gradient moves only the binary bits against the cells, which the trim cannot correct.
+
+.. image:: plots/inl_vs_iout_tt.png
+
+INL after trim of mismatch sample 1 against the IOUT voltage over the compliance range (model, same records).
+
+.. image:: plots/settle_tt.png
+
+The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (settle bench, signoff sim at 03:29 on 2026-12-22). The output overshoots by about 1.1 LSB at 0.5 us and creeps back with a time constant of about 1.4 us, so it settles to 0.5 LSB in 1.71 us here against 0.194 us at ss, where the specification judges it. The creep is open in the pending list.
+
+.. image:: plots/sequence_tt.png
+
+The trim sequence of tt sample 1 on transistors (trim_sequence, signoff sim at 03:47 on 2026-12-22, 48 minutes for two samples): the sense node, the comparator output and DONE. The gain search runs first with cell 0 held at code 4, then each cell's four decisions, and DONE rises at clock 90.
+
+Supply power against code is not plotted: the power bench drives all ten code bits from one source and measures codes 0 and 1023 only.
 
 Layout
 ------

@@ -140,8 +140,8 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L11
      - If the transistor side of the model agreement is summed from the same segment currents that the model is given, the row holds by construction.
      - medium
-     - The transistor side is measured code by code at the boundaries with the same word through FUSE.
-     - Pending: the model and its bench are not built yet.
+     - The transistor side is measured code by code at the boundaries on the whole macro, with the model's fitting word applied through FUSE, and a code more than one step from the one before is read after 3 us so that the output's slow creep after a large step does not count as a model error. A planted slip in the array (bit 5 one unit short) moves the model's INL after its own trim to 0.97 LSB, which the row model_inl_trim catches and model_agreement cannot.
+     - ``benches/model_agree.tcl`` (row model_agreement), ``benches/model_trim.tcl`` (row model_inl_trim) and the planted fault bit5_unit_missing.
    * - L12
      - The wire loads estimated for a 64 by 16 grid of tall units described a 6 to 1 array, and no run has a gradient term, so a long array or a placement slip would pass every row.
      - medium

@@ -69,9 +69,45 @@ The production procedure is the Tcl package `kautrim::production` in `tcl/`. It 
     package require kautrim::production
     kautrim::production::run $tester fuse_map.txt
 
+## Model
+
+`model/kautrim.va` is a static Verilog-A model of the macro in normal mode, compiled by `make model` with OpenVAF into `build/model/kautrim.osdi` and loaded in ngspice with `pre_osdi`. Its ports are IOUT, VDD, VSS, CODE0 to CODE9 and FUSE0 to FUSE64, and a pin reads high above half of VDD. It sums the current of each thermometer cell (its current at trim code 0 plus its four trim pieces), of each binary bit and of code 0, scales them by the gain code, and gives each segment its own output conductance. Its parameters come from DC block runs of the analog core at the corner and mismatch sample being judged, so every bench that uses it fits it first (`tcl/model_fit.tcl`, described in [doc/design.rst](doc/design.rst)).
+
+| Bench | What it does | Figure |
+|---|---|---|
+| model_agree | fits the model, sweeps it over every code with the fitting word, and measures the whole macro with the same word through FUSE at codes 0, 64k - 1, 64k and 1023 with IOUT at 0.6 and 1.2 V | largest difference of the end-point INL at those codes (row model_agreement) |
+| model_trim | fits the model, runs the macro's search on it against a target halfway between trim codes 8 and 9, and sweeps every code with the blank and the found word | the model's INL and DNL before and after that trim (project row model_inl_trim) |
+
+Both benches ran with `signoff sim` on the commit that added them, two mismatch samples at each corner, between 04:02 and 04:50 on 2026-12-22 (host-speed 10.3 s at 03:50, with four to six simulations at a time on the host):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| model against transistors, largest end-point INL difference at the 32 boundary codes (model_agreement) | 0.1 LSB | 0.025 LSB | 0.028 LSB | 0.055 LSB |
+| model's INL after its own trim, every code (model_inl_trim) | 0.5 LSB | 0.156 LSB | 0.182 LSB | 0.129 LSB |
+| model's INL with the blank word, every code (printed) | | 0.295 LSB | 0.338 LSB | 0.254 LSB |
+| model's DNL after its own trim, every code (printed) | | 0.134 LSB | 0.144 LSB | 0.104 LSB |
+
+A model_agree run took 15 to 16.5 minutes of wall time (27 to 29 minutes of CPU for the two samples of a corner), of which about 3.5 minutes are the DC block runs and the rest the whole macro's transient, and a model_trim run 2 to 3.5 minutes. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array's schematic. On that copy the model's INL after trim is 0.967 LSB at tt with no mismatch, against 0.003 LSB on the clean schematic, both through `tests/model_check.tcl` on 2026-12-22.
+
+Longer records run on the model outside CI. `make records` reads the fitted parameters of each corner in `doc/records/model_parameters_*.txt` (made by `benches/model_parameters.tcl` from the log of a model_trim run, which each file names) and writes to `doc/records` the INL and DNL before and after trim over 64 samples of random unit mismatch (0.8 % sigma, seeds 1 to 64), against a linear and a quadratic threshold gradient of up to 8 mV across the array, and against IOUT, with the command, seeds and parameters in each file's header. The unit positions come from `layout/kautrim_array.tcl`.
+
+The records of 03:52 to 03:53 on 2026-12-22 (`make records` on the nominal fits of the model_trim runs named in each parameters file, one process, 83 s in all at a host-speed figure of 10.3 s read a few minutes before) give:
+
+| Record | tt | ss | ff |
+|---|---|---|---|
+| INL before trim, worst of 64 samples | 0.498 LSB | 0.497 LSB | 0.497 LSB |
+| INL after trim, worst of 64 samples | 0.236 LSB | 0.233 LSB | 0.239 LSB |
+| DNL after trim, worst of 64 samples | 0.215 LSB | 0.212 LSB | 0.208 LSB |
+| samples above 0.5 LSB after trim, or rejected | 0 | 0 | 0 |
+| INL with an 8 mV linear gradient, before and after trim | 0.012 LSB | 0.011 LSB | 0.017 LSB |
+| INL with an 8 mV quadratic gradient, before and after trim | 0.094 LSB | 0.095 LSB | 0.090 LSB |
+| INL after trim of sample 1, IOUT 0.6 to 1.2 V | 0.212 LSB | 0.220 LSB | 0.204 LSB |
+
+Every corner uses the same unit sigma (0.8 %, a little above the 0.769 % that unit_match gives at tt in the worst of its four samples) and gm/Id (8.33 /V, from the unit's 0.24 V overdrive at 27 C), so the records differ between corners only by the fitted currents, pieces, gain step and conductances. The common-centroid placement leaves a linear gradient almost without effect, and a quadratic one moves only the binary bits against the cells, which the trim cannot correct, so the trim changes neither figure. The trim halves the worst INL of random mismatch.
+
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit e9f2886 with an empty HOME, started at 00:01 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 90 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 37 of 39 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model does not exist yet. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole runs of 16:39 on 2026-12-21, which ran without huge pages, and of 22:24 that evening (see Run time and memory).
+All figures below come from one whole `.ci/run` in a fresh clone of commit e9f2886 with an empty HOME, started at 00:01 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 90 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 37 of 39 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model did not exist yet in that run, and its figures are under Model above. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole runs of 16:39 on 2026-12-21, which ran without huge pages, and of 22:24 that evening (see Run time and memory).
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -160,6 +196,8 @@ and prints the clock count, the trim word, the cell spread and the INL and DNL o
 
 which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, seven simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI. The results of its run of 2026-12-21, failures too, are in [doc/crossings.rst](doc/crossings.rst): every block figure meets its row there except the settling of the 0 to 1023 step at ff, 1.95 V, 125 C and high resistance (2.36 us, against the 2 us that the specification sets at the slow corner), and the comparator's SR latch was found with no defined state in normal mode; both are in the pending list.
 
+`make model` compiles the Verilog-A model, `make records` writes the model's records into `doc/records` (about half a minute a corner) and `make plots` draws the datasheet's plots with gnuplot, for example `make plots AGREE_RUN=DIR SETTLE_RUN=DIR SEQUENCE_RUN=DIR` with run folders of model_agree, settle and trim_sequence at tt from `signoff sim`. The records and plots are made outside CI, and gnuplot is needed only for the plots and their tests.
+
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
 ## Repository
@@ -171,8 +209,9 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 | flow | the stock OpenROAD flow's configuration and constraints for the trim logic |
 | benches | ngspice decks and Tcl command benches, one for every row |
 | tcl | measurement code, the trim search, the production procedure (package `kautrim::production`), the logic bench's runner and the array generator |
-| tests | tcltest suites, an Icarus bench of the logic's states, the trim cell's weighting check (`trim_weights.tcl`, which the planted circuit fault runs) and the logic bench's check (`logic_check.tcl`, which the planted logic fault runs); tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| tests | tcltest suites, an Icarus bench of the logic's states, the trim cell's weighting check (`trim_weights.tcl`), the logic bench's check (`logic_check.tcl`) and the model's trimmed INL check (`model_check.tcl`), which the three command faults run; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| model | the Verilog-A model |
 | signoff | the two configurations, the locked limits and the pending list |
 | layout | the Magic script that draws the array, its make rules and its plot script |
 | crossings | the configuration that runs the block benches at the crossings of the ranges |
-| doc | design notes, the review table and the design failures |
+| doc | the datasheet, design notes, the review table, the design failures, the model's records (doc/records), the datasheet's plots (doc/plots) and their script |
