@@ -97,13 +97,21 @@ records: model
 
 # outside CI: the datasheet's plots in doc/plots, from doc/records with a model_agree run folder
 # and from a settle and a trim_sequence run folder, for example
-# make plots SETTLE_RUN=build/runs/spec/settle/tt; each run folder is printed under its plot
+# make plots SETTLE_RUN=build/runs/spec/settle/tt; each run folder is printed under its plot.
+# POWER_RUNS is the spec/power_code folder of a power-runs run
 PLOT_CORNER ?= tt
+POWER_CODES ?= 0,1,63,64,128,192,256,320,384,448,512,576,640,704,768,832,896,960,1023
 
-.PHONY: plots
+.PHONY: plots power-runs
 plots:
 	$(TCLSH) doc/plots.tcl -corner $(PLOT_CORNER) $(if $(AGREE_RUN),-records doc/records -agree $(AGREE_RUN)) \
-		$(if $(SETTLE_RUN),-settle $(SETTLE_RUN)) $(if $(SEQUENCE_RUN),-sequence $(SEQUENCE_RUN))
+		$(if $(SETTLE_RUN),-settle $(SETTLE_RUN)) $(if $(SEQUENCE_RUN),-sequence $(SEQUENCE_RUN)) \
+		$(if $(POWER_RUNS),-power $(POWER_RUNS))
+
+# outside CI: supply power at each of POWER_CODES, one run a code
+power-runs: all
+	$(SIGNOFF) sim records/kautrim_records.toml power_code --corner $(PLOT_CORNER) --at code=$(POWER_CODES) \
+		-j $(JOBS) --out $(BUILD)/records/power
 
 clean:
 	rm -rf $(BUILD)

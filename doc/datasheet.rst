@@ -245,7 +245,9 @@ The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (se
 
 The trim sequence of tt sample 1 on transistors (trim_sequence, signoff sim at 03:47 on 2026-12-22, 48 minutes for two samples): the sense node, the comparator output and DONE. The gain search runs first with cell 0 held at code 4, then each cell's four decisions, and DONE rises at clock 90.
 
-Supply power against code is not plotted: the power bench drives all ten code bits from one source and measures codes 0 and 1023 only.
+.. image:: plots/power_tt.png
+
+Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code at 04:51 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. At code 0 held from power-up the supply draws 0.381 mW, against 0.303 mW at code 1 and when code 0 follows full scale in the power bench. The extra 43 uA is most likely the comparator's SR latch left without a defined state in normal mode, which is open in the pending list.
 
 Layout
 ------

@@ -1,21 +1,21 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl plots.tcl]
 
-set usage "usage: tclsh doc/plots.tcl ?-corner tt? ?-records FOLDER -agree RUN? ?-settle RUN? ?-sequence RUN? ?-out FOLDER? ?-work FOLDER?"
+set usage "usage: tclsh doc/plots.tcl ?-corner tt? ?-records FOLDER -agree RUN? ?-settle RUN? ?-sequence RUN? ?-power FOLDER? ?-out FOLDER? ?-work FOLDER?"
 set options [dict create -corner tt -out [file join $root doc plots] -work [file join $root build plots]]
 if {[llength $argv] % 2} {
     puts stderr $usage
     exit 2
 }
 foreach {name value} $argv {
-    if {$name ni {-corner -records -agree -settle -sequence -out -work}} {
+    if {$name ni {-corner -records -agree -settle -sequence -power -out -work}} {
         puts stderr "plots: unknown option $name\n$usage"
         exit 2
     }
     dict set options $name $value
 }
 set corner [dict get $options -corner]
-set sources [dict filter $options key -records -agree -settle -sequence]
+set sources [dict filter $options key -records -agree -settle -sequence -power]
 if {[dict size $sources] == 0} {
     puts stderr "plots: no records or run folder given\n$usage"
     exit 2
@@ -111,7 +111,20 @@ proc sequence_plot {} {
         "Trim sequence at $corner, transistors ($kind)" "from trim_sequence run $run"]
 }
 
-foreach {option command} {-records model_plots -settle settle_plot -sequence sequence_plot} {
+# supply power of one power_code run a code
+proc power_plot {} {
+    global options corner
+    set folder [dict get $options -power]
+    set rows [kautrim::plots::read_power $folder]
+    set first [lindex [glob -type d -directory $folder *_code_*] 0]
+    kautrim::plots::run_folder $first $corner
+    set kind [kautrim::plots::netlist_kind $first]
+    make power_$corner [kautrim::plots::power_script $rows [output power_$corner] \
+        "Supply power in normal mode against code at $corner, transistors ($kind)" \
+        "from power_code runs in $folder"]
+}
+
+foreach {option command} {-records model_plots -settle settle_plot -sequence sequence_plot -power power_plot} {
     if {[dict exists $sources $option] && [catch {$command} message]} {
         puts stderr "plots: $message"
         exit 1

@@ -154,6 +154,32 @@ proc kautrim::plots::netlist_kind {folder} {
     error "netlist_kind: $path does not name kautrim_array"
 }
 
+# supply power of each run of the power_code bench, one folder a code as signoff sim
+# --at code=... names them; returns a list of {code milliwatts} in code order
+proc kautrim::plots::read_power {folder} {
+    set rows {}
+    foreach run [glob -nocomplain -type d -directory $folder *_code_*] {
+        if {![regexp {_code_([0-9]+)(\.0)?$} [file tail $run] -> code]} {
+            error "read_power: no code in the run folder name $run"
+        }
+        set path [file join $run run.log]
+        if {![file readable $path]} {
+            error "read_power: $path cannot be read"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^code_power_mw = (\S+)\s*$} $text -> milliwatts] || ![number $milliwatts]} {
+            error "read_power: $path gives no code_power_mw"
+        }
+        lappend rows [list $code $milliwatts]
+    }
+    if {[llength $rows] < 2} {
+        error "read_power: $folder holds [llength $rows] power_code runs, two or more are needed"
+    }
+    return [lsort -integer -index 0 $rows]
+}
+
 # a number with a SPICE scale suffix, such as 10.005u
 proc kautrim::plots::spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -414,6 +440,17 @@ proc kautrim::plots::iout_script {table png title caption} {
     append text "set xlabel 'IOUT voltage (V)' offset 0,0.5\nset ylabel 'INL after trim (LSB)'\n"
     append text "set ytics [tick_step [dict get $table inl_after]]\n"
     append text "plot \$iout using 1:2 with linespoints pointtype 7 linecolor rgb '#1f5fa8' notitle\n"
+    append text "unset multiplot\n"
+    return $text
+}
+
+proc kautrim::plots::power_script {rows png title caption} {
+    set codes [lmap row $rows {lindex $row 0}]
+    set powers [lmap row $rows {lindex $row 1}]
+    set text [page $png $title $caption 1]
+    append text [datablock power [list $codes $powers]]
+    append text "set xlabel 'code' offset 0,0.5\nset ylabel 'supply power (mW)'\nset xrange \[0:1023\]\nset xtics 128\n"
+    append text "plot \$power using 1:2 with linespoints pointtype 7 linecolor rgb '#1f5fa8' notitle\n"
     append text "unset multiplot\n"
     return $text
 }

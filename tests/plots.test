@@ -308,4 +308,29 @@ test driver-settle {a settle run folder gives its plot} -constraints gnuplot -bo
 } -match glob -result {0 {plots: */settle_tt.png} 1}
 
 file delete -force $work
+# power_code runs
+
+test power-read {one run a code, in code order} -body {
+    write_case power/spec/tt_code_64.0/run.log "code_power_mw = 2.88e-01\n"
+    write_case power/spec/tt_code_0.0/run.log "other = 1\ncode_power_mw = 3.03e-01\n"
+    write_case power/spec/tt_code_1023.0/run.log "code_power_mw = 6.5e-02\n"
+    kautrim::plots::read_power [file join $::work power spec]
+} -result {{0 3.03e-01} {64 2.88e-01} {1023 6.5e-02}}
+
+test power-missing {a run without its power fails} -body {
+    write_case power_bad/spec/tt_code_0.0/run.log "code_power_mw = 3.03e-01\n"
+    write_case power_bad/spec/tt_code_64.0/run.log "code_power_mw = nan\n"
+    kautrim::plots::read_power [file join $::work power_bad spec]
+} -returnCodes error -match glob -result {*tt_code_64.0/run.log gives no code_power_mw}
+
+test power-empty {a folder with no runs fails} -body {
+    file mkdir [file join $::work power_none]
+    kautrim::plots::read_power [file join $::work power_none]
+} -returnCodes error -match glob -result {*holds 0 power_code runs*}
+
+test power-script {the plot spans every code} -body {
+    set text [kautrim::plots::power_script {{0 0.30} {1023 0.065}} out.png title caption]
+    list [regexp {set xrange \[0:1023\]} $text] [regexp {supply power \(mW\)} $text] [regexp -line {^1023 0.065$} $text]
+} -result {1 1 1}
+
 cleanupTests

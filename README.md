@@ -196,7 +196,7 @@ and prints the clock count, the trim word, the cell spread and the INL and DNL o
 
 which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, seven simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI. The results of its run of 2026-12-21, failures too, are in [doc/crossings.rst](doc/crossings.rst): every block figure meets its row there except the settling of the 0 to 1023 step at ff, 1.95 V, 125 C and high resistance (2.36 us, against the 2 us that the specification sets at the slow corner), and the comparator's SR latch was found with no defined state in normal mode; both are in the pending list.
 
-`make model` compiles the Verilog-A model, `make records` writes the model's records into `doc/records` (about half a minute a corner) and `make plots` draws the datasheet's plots with gnuplot, for example `make plots AGREE_RUN=DIR SETTLE_RUN=DIR SEQUENCE_RUN=DIR` with run folders of model_agree, settle and trim_sequence at tt from `signoff sim`. The records and plots are made outside CI, and gnuplot is needed only for the plots and their tests.
+`make model` compiles the Verilog-A model, `make records` writes the model's records into `doc/records` (about half a minute a corner) and `make plots` draws the datasheet's plots with gnuplot, for example `make plots AGREE_RUN=DIR SETTLE_RUN=DIR SEQUENCE_RUN=DIR` with run folders of model_agree, settle and trim_sequence at tt from `signoff sim`. `make power-runs` runs the power_code bench of `records/kautrim_records.toml` once at each of 19 static codes at tt for the power plot (`make plots POWER_RUNS=build/records/power/spec/power_code`). The records and plots are made outside CI, and gnuplot is needed only for the plots and their tests.
 
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
@@ -214,4 +214,5 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 | signoff | the two configurations, the locked limits and the pending list |
 | layout | the Magic script that draws the array, its make rules and its plot script |
 | crossings | the configuration that runs the block benches at the crossings of the ranges |
+| records | the configuration of the benches that feed the datasheet's curves outside CI |
 | doc | the datasheet, design notes, the review table, the design failures, the model's records (doc/records), the datasheet's plots (doc/plots) and their script |
