@@ -140,7 +140,7 @@ The parameters of a given corner and mismatch sample are fitted from DC runs of 
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 00:01 on 2026-12-22 (commit e9f2886), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample, in ``signoff sim`` runs between 04:02 and 04:50 and a ``make records`` run at 03:53 on 2026-12-22, on the commit that added the model (README, Model).
+The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 (README, Model).
 
 .. list-table::
    :header-rows: 1

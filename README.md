@@ -53,7 +53,7 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Trim logic
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 00:01 on 2026-12-22 described under Results.
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 04:58 on 2026-12-22 described under Results, and equal those of the run of 00:01 that day.
 
 | Bench | What it does | Figure |
 |---|---|---|
@@ -61,7 +61,7 @@ The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around 
 | logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done), 0 runs that left normal mode while TRIM was low (row logic_reset_normal) |
 | logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.112 ns, 0 route violations |
 
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 14.9 minutes in that CI run (host-speed 9.2 s just before it) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 17.2 minutes in that CI run (host-speed 8.2 s just before it), 14.9 minutes in the run of 00:01 (9.2 s) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
 
 The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
 
@@ -107,7 +107,7 @@ Every corner uses the same unit sigma (0.8 %, a little above the 0.769 % that un
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit e9f2886 with an empty HOME, started at 00:01 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 90 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 37 of 39 items, the two that failed are in the pending list (model_agreement, whose model and bench are not built, and sequence_word), and both planted faults of the configuration were caught. Every figure on the array is from the extracted layout, and every other block is the schematic. The Verilog-A model did not exist yet in that run, and its figures are under Model above. Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the analog rows is the same, to the digits below, as in the whole runs of 16:39 on 2026-12-21, which ran without huge pages, and of 22:24 that evening (see Run time and memory).
+All figures below come from one whole `.ci/run` in a fresh clone of commit b4f4e23 with an empty HOME, started at 04:58 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 105 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 39 of 40 items, the one that failed (sequence_word) is in the pending list, and the three planted faults of the configuration were caught. Every figure on the array is from the extracted layout, every other block is the schematic, and the two model rows are from the Verilog-A model fitted in each run (see Model). Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the transistor rows is the same, to the digits below, as in the whole run of 00:01 on 2026-12-22 (commit e9f2886), and the model rows are the same as in the `signoff sim` runs under Model.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
@@ -123,6 +123,7 @@ All figures below come from one whole `.ci/run` in a fresh clone of commit e9f28
 | code walk, whole macro with its logic, tt | 0.5 LSB | 0.159 LSB | tt (1 run) |
 | code walk, whole macro with its logic, every corner | 0.5 LSB | 0.301 LSB | ff (3 runs) |
 | phase margin of the bias loop, whole gate line | 60 deg | 65.8 deg | ss (3 runs) |
+| model against transistors, end-point INL at the 32 boundary codes | 0.1 LSB | 0.0548 LSB | ff sample 1 (6 runs) |
 
 The project's own rows, from the same run:
 
@@ -147,40 +148,43 @@ The project's own rows, from the same run:
 | gain through FUSE against an asymmetric word | 0.5 step | 0.264 steps | tt (3 runs) |
 | INL of the sequence's own word through FUSE | 0.5 LSB | 0.263 LSB | tt sample 1 (6 runs) |
 | DNL of the sequence's own word through FUSE | 0.5 LSB | 0.198 LSB | ff sample 1 (6 runs) |
+| model's INL after its own trim, every code | 0.5 LSB | 0.182 LSB | ss sample 1 (6 runs) |
 | sequence word against the DC search of the same sample | 0 fields | 2 fields (unmet, pending) | tt sample 2 (6 runs, 4 of them above 0) |
 
 The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 LSB) and lowers it in the other fifteen. The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. Two findings of this work are open there as well: at ff and 125 C the sense node leaks, so the trim aims the cells and the gain 4.5 to 7.4 % high there, and Magic's resistance extraction of the array did not finish.
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure was 9.2 s just before the run of 00:01 on 2026-12-22 (8.1 to 16.2 s in readings of the two days), so it is one of the slow hosts. That whole `.ci/run` of commit e9f2886, in a fresh clone with an empty HOME, printed a wall time of 5,379 s, 90 minutes, against the 100 aimed at on a slow host and CI's limit of 120. A run of the commit before it (8fd47e7, started at 22:24 on 2026-12-21 at a host-speed figure of 9.3 s) took 5,481 s. Nothing else ran on the host during either but a few seconds of Tcl tests. The wall times below are from the run of 00:01, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
+This host's `../shared/tools/host-speed` figure was 8.2 s just before the whole `.ci/run` of commit b4f4e23 that started at 04:58 on 2026-12-22 (7.9 to 16.2 s in readings of the last two days), in a fresh clone with an empty HOME. It printed a wall time of 6,321 s, 105 minutes, against the 100 aimed at on a slow host and CI's limit of 120. Nothing else ran on the host during it. The wall times below are from that run, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
 
-`make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time from 00:04 to 00:22, at 149 to 268 s of CPU each for trim_inl and 146 to 406 s for trim_temp, and the array's configuration ran beside them and passed. The six trim sequences started at 00:21 and ended by 01:26, at 3,293 to 3,798 s of CPU each, with the short benches and the logic's flow in the seventh slot meanwhile. The macro's spec check ended after 5,162 s and its two planted faults took 139 s more.
+`make all`, the tests and signoff's extraction of the array took the first 2 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time first, and the array's configuration ran beside them and passed. The six trim sequences started at about 05:17 and ended by 06:25, at 3,077 to 3,645 s of CPU each, while the seventh slot took the function bench and the short benches. The six model_agree runs then ran side by side from about 06:20 to 06:38, the logic's flow from 06:23 to 06:40, and the model_trim runs last. The macro's spec check ended after 6,058 s and its three planted faults took 183 s more.
 
-Since the run of 16:39 on 2026-12-21 (129 minutes at a host-speed figure of 11.4 s, 9 past CI's limit) one change bears on the time: the Makefile has glibc's malloc ask for transparent huge pages, so a run of the core, which reads its 3 GB of device models at every iteration, suffers fewer TLB misses. Two runs of the same four trim clocks side by side (22:18 to 22:23 on 2026-12-21, beside seven DC runs) took 6 % less time with it, and the first operating point 13 % less, in the same timepoints. Scaled by the host-speed figures alone, the run of 16:39 would have taken about 104 minutes at 9.2 s, so the huge pages and a host with nothing else running cut about an eighth more. CI's own run of the landing before (commit abc3439, without huge pages) passed in 6,747 s, 112 minutes. At the slow end of this host's readings (16.2 s) the run would take about 160 minutes by the same scaling, so the time aimed at is met here only at a fast reading, and ci_time stays in the pending list.
+The model's two benches added about 105 CPU-minutes to the run of 00:01 on 2026-12-22 (commit e9f2886, 90 minutes at a host-speed figure of 9.2 s), and they run late, after the sequences. CI's own run of the landing before (commit 0e20386) passed in 5,019 s. Scaled by the host-speed figure alone, this run would take about 210 minutes at the slow end of this host's readings (16.2 s), so the time aimed at is not met, and ci_time stays in the pending list.
 
-Memory peaked at 22.4 GB used at 00:08, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run and in the run of 16:39, and the flow's 45 minutes are 2.9 times its 15.5 minutes in the `signoff sim` run.
+Memory peaked at 22.4 GB used at 05:04, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run, the flow's 45 minutes being the closest at 2.6 times its 17.2 minutes.
 
 | Bench | Runs | CPU time per run | Longest wall time | Peak memory |
 |---|---|---|---|---|
-| trim_sequence | 6 | 3,293 to 3,798 s | 63.9 min | 3.13 GB |
-| logic_flow | 1 | (OpenROAD, not sampled) | 14.9 min | not sampled |
-| function | 3 | 724 to 837 s | 14.2 min | 3.12 GB |
-| trim_temp | 16 | 146 to 406 s | 6.8 min | 2.90 GB |
-| comparator | 1 | 360 s | 5.7 min | 2.71 GB |
-| trim_inl | 16 | 149 to 268 s | 4.4 min | 2.80 GB |
-| settle | 1 | 261 s | 4.4 min | 3.11 GB |
-| power | 1 | 189 s | 3.0 min | 3.11 GB |
-| gain_trim | 3 | 95 to 105 s | 1.7 min | 2.55 GB |
-| trim_cell | 3 | 97 to 115 s | 1.7 min | 2.71 GB |
-| compliance | 1 | 100 s | 1.4 min | 3.11 GB |
-| bias_loop | 3 | 72 to 79 s | 1.0 min | 2.71 GB |
-| unit_match | 4 | 25 to 41 s | 0.7 min | 2.70 GB |
-| gain_crossing | 1 (three crossings, one simulation each) | 6 to 23 s a simulation | 0.3 min for the three | 2.93 GB |
-| comparator_offset | 11 | 14 to 38 s | 0.3 min | 0.08 GB |
+| trim_sequence | 6 | 3,077 to 3,645 s | 61.2 min | 3.13 GB |
+| logic_flow | 1 | (OpenROAD, not sampled) | 17.2 min | not sampled |
+| model_agree | 6 | 954 to 995 s | 16.6 min | 3.12 GB |
+| function | 3 | 655 to 678 s | 11.2 min | 3.11 GB |
+| trim_temp | 16 | 199 to 449 s | 7.5 min | 2.89 GB |
+| comparator | 1 | 394 s | 6.4 min | 2.71 GB |
+| settle | 1 | 354 s | 5.8 min | 3.11 GB |
+| trim_inl | 16 | 162 to 273 s | 4.4 min | 2.80 GB |
+| power | 1 | 221 s | 3.4 min | 3.11 GB |
+| model_trim | 6 | 43 to 101 s | 1.7 min | 2.80 GB |
+| gain_trim | 3 | 70 to 108 s | 1.7 min | 2.55 GB |
+| trim_cell | 3 | 92 to 114 s | 1.7 min | 2.71 GB |
+| compliance | 1 | 118 s | 1.7 min | 3.11 GB |
+| bias_loop | 3 | 56 to 69 s | 1.0 min | 2.71 GB |
+| unit_match | 4 | 31 to 54 s | 0.7 min | 2.70 GB |
+| comparator_offset | 11 | 27 to 47 s | 0.7 min | 0.08 GB |
+| gain_crossing | 1 (three crossings, one simulation each) | 7 to 14 s a simulation | under 0.1 min for the three | 2.93 GB |
 | logic_reset | 1 | (Icarus, not sampled) | 0.3 min | not sampled |
 | logic_bench | 1 | (Icarus, not sampled) | 0.1 min | not sampled |
-| array_match (array configuration) | 4 | 6 to 15 s | under 0.1 min | 2.40 GB |
+| array_match (array configuration) | 3 sampled | 2 to 25 s | 0.3 min | 2.41 GB |
 
 The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end; those of the three logic benches run from the first to the last file of their run folders.
 
