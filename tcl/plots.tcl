@@ -433,26 +433,26 @@ proc kautrim::plots::montecarlo_script {table png title caption {bins 20}} {
     return $text
 }
 
-proc kautrim::plots::iout_script {table png title caption} {
-    set rows [lsort -real -index 0 [lmap volts [dict get $table volts] inl [dict get $table inl_after] {list $volts $inl}]]
+# one measured curve with its points
+proc kautrim::plots::curve_script {xs ys settings png title caption} {
     set text [page $png $title $caption 1]
-    append text [datablock iout [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]]
-    append text "set xlabel 'IOUT voltage (V)' offset 0,0.5\nset ylabel 'INL after trim (LSB)'\n"
-    append text "set ytics [tick_step [dict get $table inl_after]]\n"
-    append text "plot \$iout using 1:2 with linespoints pointtype 7 linecolor rgb '#1f5fa8' notitle\n"
+    append text [datablock curve [list $xs $ys]]
+    append text $settings
+    append text "plot \$curve using 1:2 with linespoints pointtype 7 linecolor rgb '#1f5fa8' notitle\n"
     append text "unset multiplot\n"
     return $text
 }
 
+proc kautrim::plots::iout_script {table png title caption} {
+    set rows [lsort -real -index 0 [lmap volts [dict get $table volts] inl [dict get $table inl_after] {list $volts $inl}]]
+    set settings "set xlabel 'IOUT voltage (V)' offset 0,0.5\nset ylabel 'INL after trim (LSB)'\n"
+    append settings "set ytics [tick_step [dict get $table inl_after]]\n"
+    return [curve_script [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] $settings $png $title $caption]
+}
+
 proc kautrim::plots::power_script {rows png title caption} {
-    set codes [lmap row $rows {lindex $row 0}]
-    set powers [lmap row $rows {lindex $row 1}]
-    set text [page $png $title $caption 1]
-    append text [datablock power [list $codes $powers]]
-    append text "set xlabel 'code' offset 0,0.5\nset ylabel 'supply power (mW)'\nset xrange \[0:1023\]\nset xtics 128\n"
-    append text "plot \$power using 1:2 with linespoints pointtype 7 linecolor rgb '#1f5fa8' notitle\n"
-    append text "unset multiplot\n"
-    return $text
+    set settings "set xlabel 'code' offset 0,0.5\nset ylabel 'supply power (mW)'\nset xrange \[0:1023\]\nset xtics 128\n"
+    return [curve_script [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] $settings $png $title $caption]
 }
 
 # sink current across the code step, and its error in LSB against the final value
