@@ -40,6 +40,12 @@ dict for {name word} $words {
     }
 }
 puts "model_trim_err = [dict get $found error]"
+
+# a rejected word has no INL after trim to judge, so the run fails rather than print one
+if {[dict get $found error]} {
+    puts stderr "model_trim: the search on the model ended at an end code or clamped a cell, so the word is rejected"
+    exit 1
+}
 puts [format "model_inl_raw_lsb = %.4f" [dict get $worst raw_inl]]
 puts [format "model_inl_trim_lsb = %.4f" [dict get $worst trim_inl]]
 puts [format "model_dnl_trim_lsb = %.4f" [dict get $worst trim_dnl]]
