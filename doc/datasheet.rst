@@ -247,7 +247,7 @@ The trim sequence of tt sample 1 on transistors (trim_sequence, signoff sim at 0
 
 .. image:: plots/power_tt.png
 
-Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code at 04:51 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. At code 0 held from power-up the supply draws 0.381 mW, against 0.303 mW at code 1 and when code 0 follows full scale in the power bench. The extra 43 uA is most likely the comparator's SR latch left without a defined state in normal mode, which is open in the pending list.
+Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 04:52 to 04:57 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. At code 0 held from power-up the supply draws 0.381 mW, against 0.303 mW at code 1 and when code 0 follows full scale in the power bench. The extra 43 uA is most likely the comparator's SR latch left without a defined state in normal mode, which is open in the pending list.
 
 Layout
 ------
