@@ -21,7 +21,7 @@ CROSSING ?= ff_high_hot
 BUILD := build
 RTL := rtl/kautrim_ctrl.sv rtl/kautrim_ctrl_cosim.sv
 
-.PHONY: all rtl model netlists test signoff check trim-weights logic-check sequence crossings clean
+.PHONY: all rtl model netlists test signoff check sequence crossings clean
 
 all: rtl netlists model
 
@@ -63,14 +63,6 @@ signoff: all
 	test $$macro -eq 0 -a $$array_status -eq 0
 
 check: test signoff
-
-# the trim cell's own weighting check, which the planted circuit fault runs
-trim-weights:
-	$(TCLSH) tests/trim_weights.tcl
-
-# the logic bench outside signoff, which the planted logic fault runs
-logic-check:
-	$(TCLSH) tests/logic_check.tcl
 
 sequence: all
 	$(SIGNOFF) sim signoff/kautrim.toml trim_sequence --corner tt

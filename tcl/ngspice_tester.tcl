@@ -303,6 +303,17 @@ proc kautrim::ngspice_tester::talk {tester command} {
             continue
         }
 
+        # errors in the deck leave ngspice asking whether to run anyway, and it would
+        # read the next commands as answers, so the question is declined here
+        if {[string match "*Run Spice anyway?*" $line]} {
+            catch {puts $channel n; flush $channel}
+            catch {exec kill {*}[pid $channel]}
+            fconfigure $channel -blocking 0
+            catch {close $channel}
+            unset testers($tester)
+            error "$tester: ngspice found errors in the deck\n[join $reply \n]"
+        }
+
         # ngspice warns as its process memory nears a share of the free memory;
         # the run goes on, and the kit's models alone take about 3 GB here
         if {[string match "Warning - approaching max data size*" $line]} {

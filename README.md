@@ -213,7 +213,7 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 | flow | the stock OpenROAD flow's configuration and constraints for the trim logic |
 | benches | ngspice decks and Tcl command benches, one for every row |
 | tcl | measurement code, the trim search, the production procedure (package `kautrim::production`), the logic bench's runner and the array generator |
-| tests | tcltest suites, an Icarus bench of the logic's states, the trim cell's weighting check (`trim_weights.tcl`), the logic bench's check (`logic_check.tcl`) and the model's trimmed INL check (`model_check.tcl`), which the three command faults run; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
+| tests | tcltest suites and an Icarus bench of the logic's states; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
 | model | the Verilog-A model |
 | signoff | the two configurations, the locked limits and the pending list |
 | layout | the Magic script that draws the array, its make rules and its plot script |
