@@ -30,6 +30,8 @@ Trim reference
 
 ``kautrim_ladder`` is a string of 16 res_high_po segments of w=1.41 l=39.6 (about 9.4 kOhm each) from VREF, with tap 12 at 0.9 V, and a sense resistor of four identical segments from VREF to the sense node. In trim mode the string conducts and DUMP is switched to the sense node, so the cell under test sets the sense voltage to VREF minus four segments' drop. The comparator reads the sense node ahead of the switch. In normal mode DUMP is switched to VDD and the string and the sense resistor carry no current.
 
+DUMP reaches VDD through two pfets in series (w=40 l=0.15 each, as low in resistance as one of w=20), and in trim mode a small nfet pulls the node between them to VSS. A single off pfet leaked from VDD into the dump and so into the sense node (0.48 uA at ff, 125 C and 1.95 V, 5.7 % of the cell), so the trim aimed every cell high when hot. With the node between them at VSS the lower pfet's gate sits about 1 V above both its terminals, and the upper pfet's leak goes to VSS. The ``sense_leak`` bench compares the sense resistor's current with the cell's own current at ff, 125 C.
+
 Comparator
 ----------
 

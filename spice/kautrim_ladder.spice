@@ -34,7 +34,12 @@ xdump_n dump en sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xdump_p dump en_bar sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dump to vdd in normal mode
-xdump_vdd dump en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 mV at 128 uA
+* the node between the two pfets is pulled to vss in trim mode, so the lower one's gate sits 1 V above
+* both terminals and no off leak reaches the sense node. The upper one's leak (6.3 uA at ff, 125 C,
+* 1.95 V) goes to vss instead.
+xdump_vdd_upper dump_vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice as wide as a single device for the same drop, 21 mV at 128 uA at tt
+xdump_vdd dump en dump_vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdump_vdd_clamp dump_vdd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks only the upper pfet's leak
 
 * wire loads, estimated until drawn
 cwire_dump dump vss 20f $ 200 um of met2 from the bus to the switches
