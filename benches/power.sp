@@ -1,4 +1,4 @@
-power: supply power in normal mode at full scale and at code 0
+power: supply power in normal mode at code 0 from power-up, at full scale and at code 0 after full scale
 .include $ROOT/spice/kautrim.spice
 .include $ROOT/spice/kautrim_core.spice
 .include $ROOT/spice/kautrim_logic.spice
@@ -16,8 +16,8 @@ rtrim trim_source trim 1k
 vfuse fuse_source 0 0
 rfuse fuse_source fuse 1k
 
-* full scale first, then code 0
-vcode code_source 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
+* code 0 from power-up, full scale, then code 0 again
+vcode code_source 0 pwl(0 0 20u 0 20.005u {vdd} 40u {vdd} 40.005u 0)
 rcode0 code_source code0 1k
 rcode1 code_source code1 1k
 rcode2 code_source code2 1k
@@ -47,15 +47,17 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 
 .control
 save i(vsupply) i(vvref) v(vpwr) v(vref_source)
-tran 20n 40u
-meas tran supply_volts avg v(vpwr) from=12u to=20u
-meas tran reference_volts avg v(vref_source) from=12u to=20u
-meas tran supply_full avg i(vsupply) from=12u to=20u
-meas tran reference_full avg i(vvref) from=12u to=20u
-meas tran supply_zero avg i(vsupply) from=32u to=40u
-meas tran reference_zero avg i(vvref) from=32u to=40u
+tran 20n 60u
+meas tran supply_volts avg v(vpwr) from=32u to=40u
+meas tran reference_volts avg v(vref_source) from=32u to=40u
+meas tran supply_first avg i(vsupply) from=12u to=20u
+meas tran supply_full avg i(vsupply) from=32u to=40u
+meas tran reference_full avg i(vvref) from=32u to=40u
+meas tran supply_zero avg i(vsupply) from=52u to=60u
+meas tran reference_zero avg i(vvref) from=52u to=60u
 let supply_power_mw = -(supply_full * supply_volts + reference_full * reference_volts) * 1e3
 let supply_power_code0_mw = -(supply_zero * supply_volts + reference_zero * reference_volts) * 1e3
-print supply_power_mw supply_power_code0_mw
+let code0_idle_difference_ua = abs(supply_first - supply_zero) * 1e6
+print supply_power_mw supply_power_code0_mw code0_idle_difference_ua
 .endc
 .end

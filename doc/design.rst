@@ -35,7 +35,7 @@ DUMP reaches VDD through two pfets in series (w=40 l=0.15 each, as low in resist
 Comparator
 ----------
 
-``kautrim_comparator`` has two resistor-loaded NMOS gain stages, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. The gain ahead of the latch is about 75 at tt (38 at ff, 136 at ss), and the latch pair is w=8 l=1 with a weak tail, so the latch's own offset refers 0.069 mV sigma to the input. The outputs of the first stage are shorted after every rising edge of CLK and released by an RC delay of the same kinds of parts 225 to 340 ns later, when the sense node has settled from a whole-cell step, so the slow filter poles that hold the noise down never have to recover from limiting. At DC the short is open whatever the clock level, so the DC search reads the first stage as before. Every decision sees 500 ns of settling after the rising edge that changed the array.
+``kautrim_comparator`` has two resistor-loaded NMOS gain stages, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. The gain ahead of the latch is about 75 at tt (38 at ff, 136 at ss), and the latch pair is w=8 l=1 with a weak tail, so the latch's own offset refers 0.069 mV sigma to the input. The outputs of the first stage are shorted after every rising edge of CLK and released by an RC delay of the same kinds of parts 225 to 340 ns later, when the sense node has settled from a whole-cell step, so the slow filter poles that hold the noise down never have to recover from limiting. At DC the short is open whatever the clock level, so the DC search reads the first stage as before. Every decision sees 500 ns of settling after the rising edge that changed the array. While EN is low, en_bar holds q low through a third input of the NOR on the q side, so the set-reset latch and the output buffer rest in a defined state in normal mode and OUT is low. SENSE_EN rises just after a rising edge of CLK, so the reset is released half a clock before the first decision.
 
 Trim logic
 ----------
