@@ -29,7 +29,7 @@ The power bench now holds code 0 from power-up, then full scale, then code 0 aga
 
 The figures are from ``signoff sim signoff/kautrim.toml power --corner tt,ss,ff`` with the extracted array and no mismatch, before the change at 17:15 and after it at 17:37 on 2026-12-22.
 
-The operating point of the bias_loop deck, with the schematic array and the old and new comparator side by side in the same deck, shows the state itself. Each figure is the operating point followed by 3 us of transient (supply averaged over the last microsecond).
+The operating point of the bias_loop deck with the schematic array, run once with the old comparator and once with the new one, shows the state itself. Each figure is the operating point followed by 3 us of transient (supply averaged over the last microsecond).
 
 .. list-table::
    :header-rows: 1
