@@ -56,7 +56,11 @@ let lsb = (final - zero) / 1023
 let outside = abs(sink - final) gt 0.5 * lsb
 let late = time * outside
 let settle_us = (vecmax(late) - 10.005u) * 1e6
+
+* largest excursion above the final value after the step
+let after = time gt 10.005u
+let overshoot_lsb = vecmax((sink - final) * after) / lsb
 let full_scale_ua = final * 1e6
-print settle_us full_scale_ua
+print settle_us overshoot_lsb full_scale_ua
 .endc
 .end
