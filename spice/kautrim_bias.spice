@@ -452,7 +452,7 @@ xsink5 vg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * bias currents
 xbias pb iref vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=8 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 10.8/130 of iref at the nominal code 13
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas0 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen copies of pb for the sixteen stacks below
+xpcas0 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve copies of pb for the twelve stacks below
 xpcas1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcas2 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcas3 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -464,15 +464,11 @@ xpcas8 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xpcas9 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcas10 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcas11 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas12 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas13 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas14 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcas15 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias
-* sixteen copies of the former single stack keep vcas at its voltage and cut its impedance
-* sixteenfold, so the charge that the cascode gates draw at a code step is put back within about 1 us.
+* twelve copies of the former single stack keep vcas at its voltage and cut its impedance
+* twelvefold, so the charge that the cascode gates draw at a code step is put back within about 1 us.
 xvcas0 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7 $ eight cascode fingers at 125 nA each
 xvtri0 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets the unit drain
 xvcas1 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
@@ -497,15 +493,7 @@ xvcas10 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2
 xvtri10 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcas11 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
 xvtri11 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcas12 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
-xvtri12 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcas13 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
-xvtri13 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcas14 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
-xvtri14 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcas15 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
-xvtri15 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcasdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, twice the line's own, holds the step's charge so vcas dips 2.6 mV, not 11
+xvcasdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, twice the line's own, holds the step's charge so vcas dips about 3 mV, not 11
 
 * preamp tail bias
 xvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -13,7 +13,7 @@ More current alone shortens the recovery but steepens it. Eight stacks (about 8 
 Fix
 ---
 
-The stack is now sixteen copies of the former one, each fed by its own copy of the pb mirror device, so VCAS keeps its voltage (0.9535 V at tt) and its impedance drops sixteenfold. A 40 pF MIM capacitor (141 by 141 um) on VCAS, about twice the line's own capacitance, holds the charge of the step, so the dip is 2.6 mV. The extra 15 uA costs 27 uW.
+The stack is now twelve copies of the former one, each fed by its own copy of the pb mirror device, so VCAS keeps its voltage (0.9535 V at tt) and its impedance drops twelvefold. A 40 pF MIM capacitor (141 by 141 um) on VCAS, about twice the line's own capacitance, holds the charge of the step, so the dip is about 3 mV. Sixteen stacks were tried first and settled a little faster at ff, but they put the supply current at full scale at 51 uA against the 50 uA budgeted for the bias branches. With twelve the extra 11 uA costs 20 uW and the supply draws 47.0 uA at full scale at tt.
 
 .. list-table:: Settle bench at tt, extracted array
    :header-rows: 1
@@ -43,44 +43,46 @@ The stack is now sixteen copies of the former one, each fed by its own copy of t
      - 0.74
      - 0.92
      - 1.35
-   * - sixteen stacks, 40 pF (chosen)
+   * - sixteen stacks, 40 pF
      - 2.6
      - 0.21
      - 0.50
      - 1.50
+   * - twelve stacks, 40 pF (chosen)
+     -
+     - 0.21
+     - 0.45
+     -
 
 Figures after the fix
 ---------------------
 
-The settle bench at the three corners and at the crossing, on the extracted array (signoff sim, 17:31 to 17:45 on 2026-12-22), with the former circuit beside it where it was run:
+The settle bench on the extracted array with twelve stacks (signoff sim, 18:00 to 18:08 on 2026-12-22), with sixteen stacks (17:31 to 17:45) and the former circuit beside it:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settled to 0.5 LSB (us)
-     - overshoot (LSB)
-     - error 1, 2 and 3 us after the step (LSB)
+     - twelve stacks (us, LSB)
+     - sixteen stacks (us, LSB)
      - former circuit (us, LSB)
    * - tt
-     - 0.208
-     - 0.50
-     - 0.234, 0.039, 0.002
+     - 0.213, 0.45
+     - 0.208, 0.50
      - 1.713, 1.13
    * - ss
-     - 0.169
-     - 0.13
-     - 0.026, -0.001, -0.003
+     -
+     - 0.169, 0.13
      - 0.194 (datasheet)
    * - ff
-     - 1.539
-     - 1.35
-     - 1.139, 0.191, -0.011
+     - 1.669, 1.28
+     - 1.539, 1.35
      - 3.099, 3.54
    * - ff_high_hot
-     - 0.277
-     - 0.39
-     - 0.277, 0.071, 0.012
+     - 0.292, 0.35
+     - 0.277, 0.39
      - 2.36 (pending list)
 
-The former circuit missed 2 us at ff (1.95 V, 125 C, low resistance) as well, which no row judged. At ff the VCAS dip is now 5.9 mV (23.6 mV before), and what remains of the overshoot follows VG, which rises by 0.18 mV 0.7 us after the step, most likely because the reference loop's own cascode sees the dip. The unit gate line is unchanged (bias_loop at tt: phase margin 71.1 degrees against 71.8 before, gate time constant 0.154 us against 0.156 us, VCAS 0.9535 V in both). The supply power at full scale at tt is 0.092 mW. The gain trim at tt still steps by 1.54 to 1.57 % over 0.783 to 1.259 of code 16. The full-scale shift over IOUT 0.6 to 1.2 V at ss reads 4.1 nA against 1.8 nA before, with the same full scale of 130.84 uA, and its cause was not traced.
+The former circuit missed 2 us at ff (1.95 V, 125 C, low resistance) as well, which no row judged; the project's configuration now judges settling at tt and ff, and the crossings' configuration at ff_high_hot. With sixteen stacks the error after the step at ff was 1.139, 0.191 and -0.011 LSB at 1, 2 and 3 us, and at tt 0.234, 0.039 and 0.002 LSB. At ff the VCAS dip with sixteen stacks was 5.9 mV (23.6 mV before), and what remains of the overshoot follows VG, which rises by 0.18 mV 0.7 us after the step, most likely because the reference loop's own cascode sees the dip.
+
+With twelve stacks bias_loop gives a phase margin of 71.2, 65.2 and 71.9 degrees and a gate time constant of 0.154, 0.124 and 0.244 us at tt, ss and ff (signoff sim, 18:04; 71.8 degrees and 0.156 us at tt before), and VCAS stays at 0.9535 V at tt. The supply power at full scale at tt is 0.085 mW (signoff sim of power, 18:00, with the former comparator). The gain trim at tt stepped by 1.54 to 1.57 % over 0.783 to 1.259 of code 16 with sixteen stacks. The full-scale shift over IOUT 0.6 to 1.2 V at ss read 4.1 nA with sixteen stacks against 1.8 nA before, with the same full scale of 130.84 uA, and its cause was not traced.
