@@ -25,6 +25,8 @@ Bias and gain trim
 
 ``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 112 + (31 - k) unit devices and whose output side holds 117 + k, so the gain (117 + k)/(143 - k) is one at code 13 and runs from 0.82 of it at code 0 to 1.32 at code 31 in geometric steps of 1.52 to 1.57 %. The range is placed off centre because the string's segment, and with it the trim target, moves further up at ss with low resistance and -40 C (21 %) than down at ff with high resistance and 125 C (17 %), while the unit current at mid gain sits about 3 % low at the cold end. Reset and a blank fuse word still select code 16, the middle of the range, which is 4.7 % above ratio one. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout.
 
+VCAS comes from twelve parallel stacks, each a diode of eight cascode fingers at 125 nA a finger over a long triode device that sets the unit drain voltage, and a 40 pF MIM capacitor holds the line. At a code step every cascode drain moves from DUMP to IOUT, and the charge that couples onto the 21 cascode gates pulls VCAS down. The capacitor keeps that dip near 3 mV, and the stacks restore it within about a microsecond, so the output settles from a full-scale step in 0.21 us at tt and 1.67 us at ff. A single stack of 1 uA left an overshoot of 1.1 LSB at tt that crept back over microseconds.
+
 Trim reference
 --------------
 

@@ -50,7 +50,7 @@ The plan was read against the requirements before any circuit existed, by reader
    * - R8
      - The CI estimate left out the planted faults and the array configuration.
      - medium
-     - The sequence transient ends at the cell measurement, only measured nodes are saved, and faults aim at short benches. The save list did not hold until 2026-12-21: the tester's ``delete all`` also deleted it, so each sequence kept every node of the macro and grew to 4.9 GB; the tester now saves its list again before the transient starts. The planted circuit fault is caught by the trim cell's own weighting check, because as the baseline of a spec-row fault signoff reruns the whole specification.
+     - The sequence transient ends at the cell measurement, only measured nodes are saved, and faults aim at short benches. The save list did not hold until 2026-12-21: the tester's ``delete all`` also deleted it, so each sequence kept every node of the macro and grew to 4.9 GB; the tester now saves its list again before the transient starts. Each planted fault is caught by the row it aims at, which signoff reruns on the faulty copy alone.
      - The whole ``signoff run`` in CI, with its wall time in the README.
    * - R9
      - TRIM released the reset at any phase of CLK, so some flops could start an edge late and DONE might never rise.
@@ -140,7 +140,7 @@ The landed netlists, benches, logs and logic were read again before the layout, 
    * - L11
      - If the transistor side of the model agreement is summed from the same segment currents that the model is given, the row holds by construction.
      - medium
-     - The transistor side is measured code by code at the boundaries on the whole macro, with the model's fitting word applied through FUSE, and a code more than one step from the one before is read after 3 us so that the output's slow creep after a large step does not count as a model error. A planted slip in the array (bit 5 one unit short) moves the model's INL after its own trim to 0.97 LSB, which the row model_inl_trim catches and model_agreement cannot.
+     - The transistor side is measured code by code at the boundaries on the whole macro, with the model's fitting word applied through FUSE, and a code more than one step from the one before is read after 3 us so that the output's slow creep after a large step does not count as a model error. A planted slip in the array (bit 5 one unit short in the generator, the netlist and the layout) moves the model's INL after its own trim to 1.02 to 1.08 LSB at tt, which the row model_inl_trim catches and model_agreement cannot.
      - ``benches/model_agree.tcl`` (row model_agreement), ``benches/model_trim.tcl`` (row model_inl_trim) and the planted fault bit5_unit_missing.
    * - L12
      - The wire loads estimated for a 64 by 16 grid of tall units described a 6 to 1 array, and no run has a gradient term, so a long array or a placement slip would pass every row.
@@ -151,4 +151,54 @@ The landed netlists, benches, logs and logic were read again before the layout, 
      - At ss transistors, low resistance, -40 C and 1.7 V the segment is 7.74 kOhm against 9.39 kOhm typical, so the target rises 21 % and the gain search ended at code 31 in both samples of a DC search. At ff, high resistance, 125 C it landed at codes 6 and 7.
      - high
      - The trim mirror holds 117 + k output and 112 + (31 - k) input units, so the gain is one at code 13 and runs from 0.82 to 1.32 of it in steps of 1.52 to 1.57 %. The cell trim (-1.56 % to +1.37 %) still spans one step plus the cell spread.
-     - ``gain_trim`` (rows ``gain_step_min``, ``gain_step_max``, ``gain_range_low``, ``gain_range_high``); ``gain_crossing`` (rows ``gain_crossing_low`` and ``gain_crossing_high``, 4.5 % of room or more at each crossing). At ff and 125 C the low-end room holds only because the sense node leaks, which is listed in ``signoff/pending``.
+     - ``gain_trim`` (rows ``gain_step_min``, ``gain_step_max``, ``gain_range_low``, ``gain_range_high``); ``gain_crossing`` (rows ``gain_crossing_low`` and ``gain_crossing_high``, 4.5 % of room or more at each crossing). At ff and 125 C the low-end room held only because the sense node leaked. With the leak mended (F4) the row misses, and it is listed in ``signoff/pending``.
+
+Review of the open findings
+---------------------------
+
+The findings that the drawn array, the model and the crossings had left open were worked through in one round. Findings F1 to F7 are the result. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The swap file that ``.ci/run`` made in build/ put the project over 3 GB, so signoff's copies lacked its large built files and a fault aimed at one row reran the whole specification as its clean baseline. The planted faults were caught by the project's own stand-in checks instead of their rows.
+     - medium
+     - The swap file is made in /var/tmp. The three faults name their rows, and bit5_unit_missing leaves the unit out of the generator, the netlist and the layout, because the macro's benches simulate the extracted array and extraction refuses a layout that differs from its schematic.
+     - The faults check of the whole ``signoff run`` (rows ``trim_step_high``, ``logic_bench`` and ``model_inl_trim``).
+   * - F2
+     - A code step pulled VCAS down by 11.7 mV, and its 1 uA diode stack recharged the 21 cascode gates over microseconds. The output overshot by 1.1 LSB at tt and settled in 1.71 us there, 3.10 us at ff and 2.36 us at the fast hot crossing with high resistance, against 2 us, while the locked row at ss passed.
+     - high
+     - Twelve VCAS stacks and a 40 pF MIM capacitor on the line. The step settles in 0.21 us at tt, 1.67 us at ff and 0.29 us at the crossing.
+     - ``settle`` (rows ``settle_slow``, ``settle_typical`` and ``settle_fast``, and ``settle_crossing`` in the crossings' configuration); ``bias_loop`` (rows ``bias_stability`` and ``gate_tau``).
+   * - F3
+     - With SENSE_EN low the comparator's SR latch had no defined state. A power-up operating point left q and q_bar midway, with crowbar current in the latch and its buffer (43 uA more at code 0 from power-up at tt, 143 uA at the fast hot crossing).
+     - medium
+     - The q side of the latch is a three-input NOR with en_bar, so the latch rests with q low in normal mode.
+     - ``power`` holds code 0 from power-up and again after full scale (row ``power_code0_state``, 1 uA at every corner); ``comparator`` and ``comparator_offset``.
+   * - F4
+     - At ff and 125 C the off dump-to-VDD pfet leaked into the dump and so into the sense node, 5.7 % of the cell at 1.95 V, so the trim aimed every cell and the gain high when hot.
+     - medium
+     - Two pfets in series with the node between them pulled to VSS in trim mode. The fix shows that the gain range is short at the fast hot crossings, where ``gain_crossing_low`` now misses at 0.82 % against 4.5 %. That row is listed with the analysis of the range.
+     - ``sense_leak`` (row ``sense_leak``, 1 % at ff, 125 C, 1.7 and 1.95 V); ``gain_crossing``.
+   * - F5
+     - A deck with an undefined parameter left ngspice at its "Run Spice anyway?" question, and the tester waited until the bench's minutes ran out.
+     - low
+     - The tester declines the question and fails at once with ngspice's messages.
+     - ``tests/ngspice_tester.test``.
+   * - F6
+     - The DC search decides on the comparator's first stage, and the sequence on the whole comparator after 500 ns, so their words can differ by a code where a cell sits within about 0.1 mV of a threshold.
+     - low
+     - Not mended. The row stays listed with its figures.
+     - ``trim_sequence`` (row ``sequence_word``).
+   * - F7
+     - The whole sign-off needs about 40,000 s of CPU, so it exceeds CI's two hours on a host with two cores or a slower clock.
+     - medium
+     - ``.ci/run`` prints the cores, the memory and a host-speed figure and chooses the simulations at a time from them, and prints the run's CPU time and peak memory. The CPU time itself is not cut yet, and the locked rows' order starts the DC searches before the longest runs.
+     - The whole ``.ci/run``, with its times in the README; ``ci_time`` in ``signoff/pending``.

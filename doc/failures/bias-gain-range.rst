@@ -17,6 +17,6 @@ ff, high resistance, 125 C, 1.7 V     3.9          6.2 %       52.0 %
 ff, high resistance, 125 C, 1.95 V    5.5          8.9 %       49.0 %
 ====================================  ===========  ==========  ==========
 
-At 125 C the sense resistor carries 4.5 % (1.7 V) to 7.4 % (1.95 V) less than the cell's own current, because the dump path leaks from VDD in trim mode. The search therefore needs 3 to 5 codes more at the fast hot crossings than the bias alone would, and the trimmed full scale comes out that much high. Measured on the cell's own current, the room below at ff, 125 C is only 1.4 % (1.7 V) and 0.9 % (1.95 V). If that leak is removed, the ratio-one code must move up again, and with steps of at most 1.6 % the two ends then share about 8 % of room, short of 4.5 % at each.
+At 125 C the sense resistor carries 4.5 % (1.7 V) to 7.4 % (1.95 V) less than the cell's own current, because the dump path leaks from VDD in trim mode. The search therefore needs 3 to 5 codes more at the fast hot crossings than the bias alone would, and the trimmed full scale comes out that much high. Measured on the cell's own current, the room below at ff, 125 C is only 1.4 % (1.7 V) and 0.9 % (1.95 V). If that leak is removed, the ratio-one code must move up again, and with steps of at most 1.6 % the two ends then share about 8 % of room, short of 4.5 % at each. The leak has since been removed (failure note on the sense-node leak), and gain_crossing_low now misses at 0.82 % (1.95 V) and 1.36 % (1.7 V). It is listed in the pending list until the gain range is redesigned.
 
 A step of 1.55 % still fits inside the cell trim. After the gain search each cell at code 8 lies within 0.8 % of the target plus its own spread, and the cell trim reaches -1.56 % and +1.37 %.
