@@ -41,8 +41,8 @@ comparator noise estimate, uV rms      59.6          72.4          72.4         
 
 Two figures stand out.
 
-- **Settling at ff_high_hot, 2.36 us.** The step from code 0 to 1023 reaches the final current quickly, overshoots it by about 1.2 LSB at 1 us, and then creeps back with a time constant of about 1.4 us (read from the output current of a rerun of the same deck: 0.69 LSB at 0.5 us, 1.20 at 1 us, 0.52 at 2.3 us, 0.13 at 4 us). The specification sets the settling limit at the slow corner, where the same bench gives 0.16 us, so no row fails, but a user at a hot, fast, high-resistance part would see the slow tail. The creeping tail points to a bias line that the step disturbs and that recovers slowly, most likely the cascode gate line, whose diode carries 1 uA against the gates of 21 wide cascodes; this was not confirmed. It is listed in signoff/pending as ``crossing_settle``.
-- **bias_loop supply current at ff_high_hot, 190 uA.** In normal mode the strongarm latch is reset, so the SR latch behind it only holds, and the nominal operating point leaves it metastable: q and q_bar were both at 1.008 V, still there after 3 us of transient, with the supply at 191.6 uA. The extra 150 uA is most likely crowbar current in the SR latch and the output buffer it drives; it was not measured device by device. Silicon noise would settle it at once, so this is a fault of the simulation state rather than of the supply budget, but it shows that the SR latch has no defined state while SENSE_EN is low. It is listed in signoff/pending as ``comparator_sr_state``. The SR latch is now reset from en_bar while SENSE_EN is low, and the same deck's operating point at this crossing then gave q at 0 V, q_bar at 1.95 V and a supply current of 46.9 uA (``signoff sim crossings/kautrim_crossings.toml bias_loop --corner ff_high_hot``, 2026-12-22, 17:50 UTC).
+- **Settling at ff_high_hot, 2.36 us.** The step from code 0 to 1023 reaches the final current quickly, overshoots it by about 1.2 LSB at 1 us, and then creeps back with a time constant of about 1.4 us (read from the output current of a rerun of the same deck: 0.69 LSB at 0.5 us, 1.20 at 1 us, 0.52 at 2.3 us, 0.13 at 4 us). The specification sets the settling limit at the slow corner, where the same bench gives 0.16 us, so no row fails, but a user at a hot, fast, high-resistance part would see the slow tail. The creeping tail points to a bias line that the step disturbs and that recovers slowly, most likely the cascode gate line, whose diode carries 1 uA against the gates of 21 wide cascodes; this was not confirmed at the time. A probe of the settle bench later confirmed it (failure note on the cascode bias and the code step), and VCAS now comes from twelve stacks with 40 pF on the line. The crossings' configuration holds a settling row at this crossing, and the same bench then gave 0.292 us with an overshoot of 0.35 LSB (``signoff sim crossings/kautrim_crossings.toml settle --corner ff_high_hot``, 2026-12-22, 18:04 UTC).
+- **bias_loop supply current at ff_high_hot, 190 uA.** In normal mode the strongarm latch is reset, so the SR latch behind it only holds, and the nominal operating point leaves it metastable: q and q_bar were both at 1.008 V, still there after 3 us of transient, with the supply at 191.6 uA. The extra 150 uA is most likely crowbar current in the SR latch and the output buffer it drives; it was not measured device by device. Silicon noise would settle it at once, so this is a fault of the simulation state rather than of the supply budget, but it shows that the SR latch has no defined state while SENSE_EN is low. It was listed in signoff/pending as ``comparator_sr_state``. The SR latch is now reset from en_bar while SENSE_EN is low, and the same deck's operating point at this crossing then gave q at 0 V, q_bar at 1.95 V and a supply current of 46.9 uA (``signoff sim crossings/kautrim_crossings.toml bias_loop --corner ff_high_hot``, 2026-12-22, 17:50 UTC).
 
 The comparator offsets at these crossings are zero because the runs carry no mismatch; its offset rows are judged over mismatch samples at tt in CI.
 

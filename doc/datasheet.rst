@@ -140,7 +140,7 @@ The parameters of a given corner and mismatch sample are fitted from DC runs of 
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 (README, Model).
+The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits before the cascode bias, comparator and ladder were mended that evening (README, Model).
 
 .. list-table::
    :header-rows: 1
@@ -152,31 +152,35 @@ The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), 
    * - INL after trim
      - tt, 16 mismatch samples
      - 0.5 LSB
-     - 0.254 LSB
+     - 0.219 LSB
    * - INL after trim
      - ss and ff at -40 and 125 C, words found at 27 C
      - 0.8 LSB
-     - 0.202 LSB
+     - 0.206 LSB
    * - DNL after trim
      - as above, no missing code
      - 0.5 LSB
-     - 0.180 LSB
+     - 0.212 LSB
    * - INL before trim
      - tt, 16 mismatch samples
      - 1 LSB (aim)
-     - 0.305 LSB
+     - 0.333 LSB
    * - full-scale shift
      - IOUT 0.6 to 1.2 V, ss, -40 C
      - 62.5 nA
-     - 1.80 nA
+     - 4.1 nA
    * - settling to 0.5 LSB
      - code 0 to 1023 into 2 kOhm to 1.0 V with 10 pF, ss
      - 2 us
-     - 0.194 us
+     - 0.174 us
+   * - settling to 0.5 LSB
+     - as above, tt and ff
+     - 2 us
+     - 0.212 and 1.669 us
    * - supply power
      - normal mode, full scale, tt, 1.8 V
      - 0.2 mW
-     - 0.065 mW (0.303 mW at code 0)
+     - 0.0845 mW (0.323 mW at code 0)
    * - trim sequence
      - whole macro, every corner, 2 samples each
      - 100 clocks
@@ -184,11 +188,11 @@ The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), 
    * - cell spread after trim
      - through FUSE, every corner
      - 0.25 LSB
-     - 0.069 LSB
+     - 0.073 LSB
    * - INL and DNL of the trimmed word
      - through FUSE, IOUT 0.6 and 1.2 V, every corner
      - 0.5 LSB
-     - 0.263 and 0.198 LSB
+     - 0.194 and 0.206 LSB
    * - gain trim step
      - every corner
      - 1.2 to 1.6 %
@@ -200,11 +204,11 @@ The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), 
    * - trim logic timing
      - routed, ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, 5 % derate
      - 0 ns slack
-     - 597 ns setup, 0.112 ns hold
+     - 597 ns setup, 0.1115 ns hold
    * - INL after trim, model
      - the macro's search run on the model, every corner, 2 samples each
      - 0.5 LSB
-     - 0.182 LSB
+     - 0.184 LSB
    * - INL after trim, model
      - 64 samples of 0.8 % unit mismatch at each corner (make records)
      - 0.5 LSB
@@ -212,9 +216,9 @@ The figures come from the whole CI run of 04:58 on 2026-12-22 (commit b4f4e23), 
    * - model against transistors
      - end-point INL at the 32 boundary codes, whole macro through FUSE, every corner, 2 samples each
      - 0.1 LSB
-     - 0.055 LSB
+     - 0.045 LSB
 
-The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode.
+The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode. That current is the design's: the cells always conduct, and in normal mode the supply carries whatever IOUT does not. With code 0 held from power-up the supply draws the same current as at code 0 after full scale, within 0.0026 uA at every corner in the same run.
 
 Characteristic curves
 ---------------------
@@ -223,7 +227,7 @@ The plots are drawn by ``doc/plots.tcl`` (``make plots``) with gnuplot from the 
 
 .. image:: plots/linearity_tt.png
 
-INL and DNL over every code at tt and IOUT 0.9 V from the model, fitted with no mismatch and given random unit mismatch of 0.8 % from seed 1 (``make records`` of 03:53 on 2026-12-22), with the blank word and after the model's own trim. Below them the model is compared with the whole macro at the 32 boundary codes with the model's fitting word (model_agree, tt sample 1, signoff sim at 04:15 on 2026-12-22).
+INL and DNL over every code at tt and IOUT 0.9 V from the model, fitted with no mismatch and given random unit mismatch of 0.8 % from seed 1 (``make records`` of 03:53 on 2026-12-22), with the blank word and after the model's own trim. Below them the model is compared with the whole macro at the 32 boundary codes with the model's fitting word (model_agree, tt sample 1, in the whole CI run of 19:24 on 2026-12-22). The records were made on the circuits before the cascode bias, comparator and ladder were mended that evening.
 
 .. image:: plots/montecarlo_tt.png
 
@@ -239,15 +243,15 @@ INL after trim of mismatch sample 1 against the IOUT voltage over the compliance
 
 .. image:: plots/settle_tt.png
 
-The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (settle bench, signoff sim at 03:29 on 2026-12-22). The output overshoots by about 1.1 LSB at 0.5 us and creeps back with a time constant of about 1.4 us, so it settles to 0.5 LSB in 1.71 us here against 0.194 us at ss, where the specification judges it. The creep is open in the pending list.
+The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (settle, in the whole CI run of 19:24 on 2026-12-22). The output overshoots by 0.45 LSB at about 0.5 us and settles to 0.5 LSB in 0.21 us. The same bench gives 0.17 us at ss, where the specification judges it, and 1.67 us with an overshoot of 1.28 LSB at ff. The cascode bias line VCAS is restored within about a microsecond after the step by twelve diode stacks and held by 40 pF.
 
 .. image:: plots/sequence_tt.png
 
-The trim sequence of tt sample 1 on transistors (trim_sequence, signoff sim at 03:47 on 2026-12-22, 48 minutes for two samples): the sense node, the comparator output and DONE. The gain search runs first with cell 0 held at code 4, then each cell's four decisions, and DONE rises at clock 90.
+The trim sequence of tt sample 1 on transistors (trim_sequence, in the same CI run): the sense node, the comparator output and DONE. The gain search runs first with cell 0 held at code 4, then each cell's four decisions, and DONE rises at clock 90.
 
 .. image:: plots/power_tt.png
 
-Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 04:52 to 04:57 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. At code 0 held from power-up the supply draws 0.381 mW, against 0.303 mW at code 1 and when code 0 follows full scale in the power bench. The extra 43 uA is most likely the comparator's SR latch left without a defined state in normal mode, which is open in the pending list.
+Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 20:22 to 20:25 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls from 0.323 mW at code 0 to 0.085 mW at code 1023, by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. That dump current is the design's. With code 0 held from power-up the supply draws what it draws at code 0 after full scale (power bench, within 0.0026 uA at every corner).
 
 Layout
 ------

@@ -70,3 +70,12 @@ CI's own run of commit abc3439 (the landing of 2026-12-21) passed in 6,747 s, 11
 - **Huge pages.** The host's transparent huge pages are given only to memory that asks for them, and ngspice does not, so a run of the core spreads its 3 GB of device models over 4 kB pages. Four clocks of the same trim sequence were run twice side by side from 22:18 to 22:23, beside seven DC runs of a whole CI run and the array's configuration, once with ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which makes glibc's malloc ask for them: 2.47 GB of that run lay in huge pages, and it took 161 s for the four clocks and 74 s for its first operating point against 171 s and 85 s, in the same 1,311 timepoints.
 
 Only the last went in. The Makefile exports that setting, so every simulation of the sign-off asks for huge pages. It does not change a figure: the whole ``.ci/run`` of 22:24 on 2026-12-21 (commit 8fd47e7, host-speed 9.3 s, nothing else on the host but a few seconds of Tcl tests) gave every figure of the run of 16:39 again, to the digits of the README's tables, and took 5,481 s, 91 minutes, with its six trim sequences at 3,167 to 3,679 s of CPU each and 61.5 minutes of wall time at most. Scaled by the host-speed figures, the run of 16:39 would have taken about 105 minutes at 9.3 s. So the time aimed at, about 100 minutes on a slow host, is met at this reading, but not at the slowest readings of this host (about 160 minutes at 16.2 s by the same scaling), and ci_time stays in the pending list. A second whole run, at 00:01 on 2026-12-22 (commit e9f2886, which times the logic's hold at a faster library, host-speed 9.2 s), took 5,379 s with the same analog figures.
+
+Fifth round: a host of any size
+-------------------------------
+
+``.ci/run`` now prints the host's cores and memory and a host-speed figure of its own (``tcl/host_speed.tcl``, the same fixed deck the developers time their hosts with), runs as many simulations at a time as the cores or as the memory holds at about 3.3 GB a run, whichever is fewer, and prints the CPU time of its runs and the peak memory in use at its end. A first version of those last lines named an awk variable after the builtin ``system``, and the run of 18:15 on 2026-12-22 passed every check and then exited 2 there. The CPU time is read from the shell's own ``times``, which a pipe would run in a subshell that counts no children.
+
+The swap file moved out of the project's tree (failure note on planted faults rerunning the whole specification), so the planted faults now rerun only their rows, 213 s in the run of 19:24.
+
+The whole run of 19:24 on 2026-12-22 (commit e47d2c7, 8 cores, host-speed 6.8 s) took 3,292 s of wall time and 21,202 s of CPU. Its trim sequences took 1,564 to 1,642 s of CPU each and its model_agree transients 364 to 407 s, half of what the same benches took in the run of 04:58 that day at a host-speed figure of 8.2 s. The host was about a fifth faster, and the rest came with the mended cascode bias, comparator state and ladder, which were not examined one by one for their share. The sequences still hold about 9,600 s of the CPU and the DC runs about 4,600 s, so on two cores the run needs about three hours. signoff starts runs in the order of the rows, the locked file's first, so the DC runs of the first two locked rows start before the sequences. The order wanted is the sequence rows first, then model_agreement, then the DC rows, which only the lock's owner can give.

@@ -53,15 +53,15 @@ The macro's benches simulate a netlist made from Magic's extraction, with the 33
 
 ## Trim logic
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 04:58 on 2026-12-22 described under Results, and equal those of the run of 00:01 that day.
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 19:24 on 2026-12-22 described under Results, and equal those of the runs of 00:01 and 04:58 that day.
 
 | Bench | What it does | Figure |
 |---|---|---|
 | logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
 | logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done), 0 runs that left normal mode while TRIM was low (row logic_reset_normal) |
-| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.112 ns, 0 route violations |
+| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.1115 ns, 0 route violations |
 
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took 17.2 minutes in that CI run (host-speed 8.2 s just before it), 14.9 minutes in the run of 00:01 (9.2 s) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
+The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took about 7 minutes in that CI run (host-speed 6.8 s at its start), 17.2 minutes in the run of 04:58 (8.2 s), 14.9 minutes in the run of 00:01 (9.2 s) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
 
 The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
 
@@ -78,20 +78,20 @@ The production procedure is the Tcl package `kautrim::production` in `tcl/`. It 
 | model_agree | fits the model, sweeps it over every code with the fitting word, and measures the whole macro with the same word through FUSE at codes 0, 64k - 1, 64k and 1023 with IOUT at 0.6 and 1.2 V | largest difference of the end-point INL at those codes (row model_agreement) |
 | model_trim | fits the model, runs the macro's search on it against a target halfway between trim codes 8 and 9, and sweeps every code with the blank and the found word | the model's INL and DNL before and after that trim (project row model_inl_trim) |
 
-Both benches ran with `signoff sim` on the commit that added them, two mismatch samples at each corner, between 04:02 and 04:50 on 2026-12-22 (host-speed 10.3 s at 03:50, with four to six simulations at a time on the host):
+Both benches ran in the whole CI run of 19:24 on 2026-12-22 described under Results, two mismatch samples at each corner (worst of the two):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| model against transistors, largest end-point INL difference at the 32 boundary codes (model_agreement) | 0.1 LSB | 0.025 LSB | 0.028 LSB | 0.055 LSB |
-| model's INL after its own trim, every code (model_inl_trim) | 0.5 LSB | 0.156 LSB | 0.182 LSB | 0.129 LSB |
-| model's INL with the blank word, every code (printed) | | 0.295 LSB | 0.338 LSB | 0.254 LSB |
-| model's DNL after its own trim, every code (printed) | | 0.134 LSB | 0.144 LSB | 0.104 LSB |
+| model against transistors, largest end-point INL difference at the 32 boundary codes (model_agreement) | 0.1 LSB | 0.020 LSB | 0.045 LSB | 0.012 LSB |
+| model's INL after its own trim, every code (model_inl_trim) | 0.5 LSB | 0.171 LSB | 0.184 LSB | 0.178 LSB |
+| model's INL with the blank word, every code (printed) | | 0.233 LSB | 0.266 LSB | 0.203 LSB |
+| model's DNL after its own trim, every code (printed) | | 0.139 LSB | 0.135 LSB | 0.123 LSB |
 
-A model_agree run took 15 to 16.5 minutes of wall time (27 to 29 minutes of CPU for the two samples of a corner), of which about 3.5 minutes are the DC block runs and the rest the whole macro's transient, and a model_trim run 2 to 3.5 minutes. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array's schematic. On that copy the model's INL after trim is 0.967 LSB at tt with no mismatch, against 0.003 LSB on the clean schematic, both through `tests/model_check.tcl` on 2026-12-22.
+A model_agree run took 407 to 448 s of CPU in that run, most of it the whole macro's transient, and a model_trim run under a minute. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array generator and its netlist and draws a shorted dummy in its place in the layout, so the extracted array that the benches simulate lacks it too. In the same CI run the row model_inl_trim caught it at 0.94 to 1.02 LSB in all six runs.
 
 Longer records run on the model outside CI. `make records` reads the fitted parameters of each corner in `doc/records/model_parameters_*.txt` (made by `benches/model_parameters.tcl` from the log of a model_trim run, which each file names) and writes to `doc/records` the INL and DNL before and after trim over 64 samples of random unit mismatch (0.8 % sigma, seeds 1 to 64), against a linear and a quadratic threshold gradient of up to 8 mV across the array, and against IOUT, with the command, seeds and parameters in each file's header. The unit positions come from `layout/kautrim_array.tcl`.
 
-The records of 03:52 to 03:53 on 2026-12-22 (`make records` on the nominal fits of the model_trim runs named in each parameters file, one process, 83 s in all at a host-speed figure of 10.3 s read a few minutes before) give:
+The records of 03:52 to 03:53 on 2026-12-22 (`make records` on the nominal fits of the model_trim runs named in each parameters file, one process, 83 s in all at a host-speed figure of 10.3 s read a few minutes before) give the figures below. They were fitted on the circuits before the cascode bias, comparator and ladder were mended that evening, and they have not been made again since.
 
 | Record | tt | ss | ff |
 |---|---|---|---|
@@ -107,86 +107,82 @@ Every corner uses the same unit sigma (0.8 %, a little above the 0.769 % that un
 
 ## Results
 
-All figures below come from one whole `.ci/run` in a fresh clone of commit b4f4e23 with an empty HOME, started at 04:58 on 2026-12-22, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0) in 105 minutes. `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN: its spec check passed 39 of 40 items, the one that failed (sequence_word) is in the pending list, and the three planted faults of the configuration were caught. Every figure on the array is from the extracted layout, every other block is the schematic, and the two model rows are from the Verilog-A model fitted in each run (see Model). Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (2,067 devices with Magic's net names and 9,679 wiring capacitors, read in the cells file of a trim_inl run folder in the run of 16:39 on 2026-12-21), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed. Every figure of the transistor rows is the same, to the digits below, as in the whole run of 00:01 on 2026-12-22 (commit e9f2886), and the model rows are the same as in the `signoff sim` runs under Model.
+All figures below come from the whole `.ci/run` of commit e47d2c7 in a fresh clone with an empty HOME, started at 19:24 on 2026-12-22 (see Run time), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN, with 42 of its 44 spec items passed, the two that failed (gain_crossing_low and sequence_word) in the pending list, and its three planted faults caught by their rows: trim_pieces_swapped by trim_step_high (1.99 to 2.05 eighths), cell_search_inverted by logic_bench (7 failures) and bit5_unit_missing by model_inl_trim (0.94 to 1.02 LSB). A run of commit c56b992 at 18:15 gave every spec figure the same, item by item, and then exited 2 on a line of `.ci/run` that printed the CPU time, which e47d2c7 mends. Every figure on the array is from the extracted layout, every other block is the schematic, and the two model rows are from the Verilog-A model fitted in each run (see Model). Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (read after the run in the cells file of a trim_inl run folder, with its 9,682 capacitor lines), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed.
 
 | Row | Limit | Figure | Where the worst lies |
 |---|---|---|---|
-| INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.254 LSB | tt sample 1 (16 runs) |
-| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.305 LSB | tt sample 2 (16 runs) |
-| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.202 LSB | ss temp -40 sample 2 (16 runs) |
-| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.180 LSB | ss temp -40 sample 3 (16 runs) |
-| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 1.80 nA | ss (1 run) |
-| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.194 us | ss (1 run) |
+| INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.219 LSB | tt sample 13 (16 runs) |
+| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.333 LSB | tt sample 8 (16 runs) |
+| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.206 LSB | ss temp -40 sample 4 (16 runs) |
+| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.212 LSB | ss temp -40 sample 3 (16 runs) |
+| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 4.1 nA | ss (1 run) |
+| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.174 us | ss (1 run) |
 | trim sequence length, whole macro | 100 clocks | 90 clocks | every one of the 6 runs |
-| cell spread after the sequence, through the FUSE pins | 0.25 LSB | 0.0685 LSB | tt sample 1 (6 runs) |
-| supply power, normal mode, full scale, tt | 0.2 mW | 0.065 mW | tt (1 run; 0.303 mW at code 0) |
-| code walk, whole macro with its logic, tt | 0.5 LSB | 0.159 LSB | tt (1 run) |
-| code walk, whole macro with its logic, every corner | 0.5 LSB | 0.301 LSB | ff (3 runs) |
-| phase margin of the bias loop, whole gate line | 60 deg | 65.8 deg | ss (3 runs) |
-| model against transistors, end-point INL at the 32 boundary codes | 0.1 LSB | 0.0548 LSB | ff sample 1 (6 runs) |
+| cell spread after the sequence, through the FUSE pins | 0.25 LSB | 0.0726 LSB | tt sample 2 (6 runs) |
+| supply power, normal mode, full scale, tt | 0.2 mW | 0.0845 mW | tt (1 run; 0.323 mW at code 0) |
+| code walk, whole macro with its logic, tt | 0.5 LSB | 0.109 LSB | tt (1 run) |
+| code walk, whole macro with its logic, every corner | 0.5 LSB | 0.151 LSB | ff (3 runs) |
+| phase margin of the bias loop, whole gate line | 60 deg | 65.2 deg | ss (3 runs) |
+| model against transistors, end-point INL at the 32 boundary codes | 0.1 LSB | 0.0451 LSB | ss sample 1 (6 runs) |
 
 The project's own rows, from the same run:
 
 | Row | Bound | Figure | Worst at |
 |---|---|---|---|
-| unit current sigma, all 1,023 units, 4 samples, tt | 1.0 % | 0.769 % | tt sample 1 (4 runs) |
-| gate-line time constant | 0.8 us | 0.249 us | ff (3 runs) |
-| trim-cell error 400 ns after a bit toggles | 0.0625 LSB | 0.0309 LSB | ff (3 runs) |
-| trim code step, smallest | 0.75 eighths | 0.812 eighths | ss (3 runs) |
-| trim code step, largest | 1.25 eighths | 1.059 eighths | ff (3 runs) |
+| unit current sigma, all 1,023 units, 4 samples, tt | 1.0 % | 0.753 % | tt sample 4 (4 runs) |
+| settling, code 0 to 1023, tt | 2 us | 0.212 us | tt (1 run) |
+| settling, code 0 to 1023, ff | 2 us | 1.669 us | ff (1 run) |
+| gate-line time constant | 0.8 us | 0.244 us | ff (3 runs) |
+| trim-cell error 400 ns after a bit toggles | 0.0625 LSB | 0.0289 LSB | ff (3 runs) |
+| trim code step, smallest | 0.75 eighths | 0.811 eighths | ss (3 runs) |
+| trim code step, largest | 1.25 eighths | 1.044 eighths | ss (3 runs) |
 | gain step, smallest | 1.2 % | 1.523 % | ss (3 runs) |
 | gain step, largest | 1.6 % | 1.568 % | ff (3 runs) |
 | gain at code 0 against code 16 | 0.805 | 0.784 | ss (3 runs) |
 | gain at code 31 against code 16 | 1.25 | 1.255 | ss (3 runs) |
-| room below the target at the fast hot crossings | 4.5 % | 6.15 % | 1 run |
+| room below the target at the fast hot crossings | 4.5 % | 0.821 % (unmet, pending) | 1.95 V (1 run) |
 | room above the target at the slow cold crossing | 4.5 % | 5.22 % | 1 run |
+| sense resistor's current against the cell's own, trim mode, ff, 125 C, 1.7 and 1.95 V | 1 % | 0.0003 % | ff, 1.95 V (2 runs) |
 | comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | 0 | ss (1 run) |
 | comparator noise, estimated from .noise | 100 uV | 84.8 uV | ff |
 | comparator latch offset referred to the input, sigma, 8 samples, tt | 0.15 mV | 0.069 mV | tt, sigma of 8 samples |
 | comparator input offset, three sigma, 8 samples, tt | 3 mV | 1.40 mV | tt, three sigma of 8 samples |
-| cells through FUSE against an asymmetric word | 0.125 LSB | 0.034 LSB | ff (3 runs) |
-| gain through FUSE against an asymmetric word | 0.5 step | 0.264 steps | tt (3 runs) |
-| INL of the sequence's own word through FUSE | 0.5 LSB | 0.263 LSB | tt sample 1 (6 runs) |
-| DNL of the sequence's own word through FUSE | 0.5 LSB | 0.198 LSB | ff sample 1 (6 runs) |
-| model's INL after its own trim, every code | 0.5 LSB | 0.182 LSB | ss sample 1 (6 runs) |
-| sequence word against the DC search of the same sample | 0 fields | 2 fields (unmet, pending) | tt sample 2 (6 runs, 4 of them above 0) |
+| supply current at code 0 from power-up against code 0 after full scale | 1 uA | 0.0026 uA | ff (3 runs) |
+| cells through FUSE against an asymmetric word | 0.125 LSB | 0.014 LSB | ss (3 runs) |
+| gain through FUSE against an asymmetric word | 0.5 step | 0.291 steps | tt (3 runs) |
+| INL of the sequence's own word through FUSE | 0.5 LSB | 0.194 LSB | ss sample 1 (6 runs) |
+| DNL of the sequence's own word through FUSE | 0.5 LSB | 0.206 LSB | ss sample 1 (6 runs) |
+| model's INL after its own trim, every code | 0.5 LSB | 0.184 LSB | ss sample 2 (6 runs) |
+| sequence word against the DC search of the same sample | 0 fields | 5 fields (unmet, pending) | ff sample 2 (6 runs, 4 of them above 0) |
 
-The trim raises INL in one of the 16 typical samples (sample 4, 0.195 to 0.196 LSB) and lowers it in the other fifteen. The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. Two findings of this work are open there as well: at ff and 125 C the sense node leaks, so the trim aims the cells and the gain 4.5 to 7.4 % high there, and Magic's resistance extraction of the array did not finish.
+Every field in which the sequence and the DC search differed lies one code apart, and in 11 of the 12 the sequence's code is the higher one (tt sample 2: 2 fields, ss samples 1 and 2: 1 and 4, ff sample 2: 5). The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. The row gain_crossing_low passed at 6.2 % before the sense node's leak was mended, and only because of it. Magic's resistance extraction of the array did not finish, which stands there as a 'tool:' row.
+
+Against the whole run of 04:58 that day, before the cascode bias, the comparator's state and the ladder were mended, the code walks on nominal devices fell from 0.159 to 0.109 LSB at tt and from 0.301 to 0.151 LSB at the worst corner. Both read the output a fixed time after each code, so this is most likely the slow creep of the former VCAS, which was not checked further. The figures over mismatch samples moved as well (INL after trim over 16 samples from 0.254 to 0.219 LSB), but the new devices lengthen the list of instances to which a sample's draws are dealt, which may give other draws to the old devices (not checked), so those figures are not compared sample by sample. The full-scale power at tt rose from 0.065 to 0.0845 mW and the code-0 power from 0.303 to 0.323 mW, because the twelve VCAS stacks draw 11 uA.
 
 ### Run time and memory
 
-This host's `../shared/tools/host-speed` figure was 8.2 s just before the whole `.ci/run` of commit b4f4e23 that started at 04:58 on 2026-12-22 (7.9 to 16.2 s in readings of the last two days), in a fresh clone with an empty HOME. It printed a wall time of 6,321 s, 105 minutes, against the 100 aimed at on a slow host and CI's limit of 120. Nothing else ran on the host during it. The wall times below are from that run, sampled every 20 s for each ngspice run's CPU time and peak memory, and from its run folders for the three logic benches.
+The whole `.ci/run` of commit e47d2c7 started at 19:24 on 2026-12-22 in a fresh clone with an empty HOME and exited 0. It printed 8 cores, 23 GB of memory, a host-speed figure of 6.8 s (`tcl/host_speed.tcl`, one operating point of 1,023 two-device units, the deck the developers time their hosts with) and seven simulations at a time, and at its end a wall time of 3,292 s (55 minutes), 21,202 s of CPU in its runs and a peak of 22.2 GB of memory in use. Nothing else ran on the host during it. Its three planted faults were caught by their rows in 213 s, and its spec figures equal, item by item, those of the run of commit c56b992 at 18:15.
 
-`make all`, the tests and signoff's extraction of the array took the first 2 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time first, and the array's configuration ran beside them and passed. The six trim sequences started at about 05:17 and ended by 06:25, at 3,077 to 3,645 s of CPU each, while the seventh slot took the function bench and the short benches. The six model_agree runs then ran side by side from about 06:20 to 06:38, the logic's flow from 06:23 to 06:40, and the model_trim runs last. The macro's spec check ended after 6,058 s and its three planted faults took 183 s more.
+`make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time first, because signoff starts runs in the order of the rows and the locked file's rows come first, and the array's configuration ran beside them. The six trim sequences ran from about 19:35 to 20:04, at 1,564 to 1,642 s of CPU each, while the seventh slot took the function bench and the short benches. The six model_agree runs followed from about 20:01 to 20:12 (364 to 407 s of CPU each), then the logic's flow, the block benches and the model_trim runs. The macro's spec check ended after 3,022 s.
 
-The model's two benches added about 105 CPU-minutes to the run of 00:01 on 2026-12-22 (commit e9f2886, 90 minutes at a host-speed figure of 9.2 s), and they run late, after the sequences. CI's own run of the landing before (commit 0e20386) passed in 5,019 s. Scaled by the host-speed figure alone, this run would take about 210 minutes at the slow end of this host's readings (16.2 s), so the time aimed at is not met, and ci_time stays in the pending list.
+| Bench | Runs | CPU time per run | Peak memory |
+|---|---|---|---|
+| trim_sequence | 6 | 1,564 to 1,642 s | 3.01 GB |
+| model_agree, whole-macro transient | 6 | 364 to 407 s | 3.00 GB |
+| function | 3 | 328 to 413 s | 3.00 GB |
+| DC runs of trim_inl, trim_temp, model fits and the sequences' own searches | 59 sampled | 3 to 159 s, 4,571 s in all | 2.79 GB |
+| settle | 3 | 126 to 133 s | 3.00 GB |
+| power | 3 | 105 to 126 s | 3.00 GB |
+| comparator | 1 | 148 s | 2.61 GB |
+| trim_cell, three of them in the planted fault's copy | 6 | 26 to 38 s | 2.62 GB |
+| bias_loop | 3 | 32 to 35 s | 2.61 GB |
+| gain_trim | 3 | 15 to 41 s | 2.46 GB |
+| compliance | 1 | 46 s | 3.00 GB |
+| comparator_offset | 10 sampled | 1 to 19 s | 0.07 GB |
 
-Memory peaked at 22.4 GB used at 05:04, during the DC runs, and the 16 GB swap file that `.ci/run` makes was not touched. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in this run, the flow's 45 minutes being the closest at 2.6 times its 17.2 minutes.
+The CPU times come from each ngspice process, sampled every 20 s, so runs shorter than that are partly missed. Against the run of 04:58 that day (105 minutes at a host-speed figure of 8.2 s), a trim sequence took half the CPU (3,077 to 3,645 s then), and so did a model_agree transient (954 to 995 s) and a function run (655 to 678 s), in the same benches. The host was faster by about a fifth, and the rest came with the mended circuits (the bias, the comparator's state and the ladder); which of them cut the timepoints was not examined.
 
-| Bench | Runs | CPU time per run | Longest wall time | Peak memory |
-|---|---|---|---|---|
-| trim_sequence | 6 | 3,077 to 3,645 s | 61.2 min | 3.13 GB |
-| logic_flow | 1 | (OpenROAD, not sampled) | 17.2 min | not sampled |
-| model_agree | 6 | 954 to 995 s | 16.6 min | 3.12 GB |
-| function | 3 | 655 to 678 s | 11.2 min | 3.11 GB |
-| trim_temp | 16 | 199 to 449 s | 7.5 min | 2.89 GB |
-| comparator | 1 | 394 s | 6.4 min | 2.71 GB |
-| settle | 1 | 354 s | 5.8 min | 3.11 GB |
-| trim_inl | 16 | 162 to 273 s | 4.4 min | 2.80 GB |
-| power | 1 | 221 s | 3.4 min | 3.11 GB |
-| model_trim | 6 | 43 to 101 s | 1.7 min | 2.80 GB |
-| gain_trim | 3 | 70 to 108 s | 1.7 min | 2.55 GB |
-| trim_cell | 3 | 92 to 114 s | 1.7 min | 2.71 GB |
-| compliance | 1 | 118 s | 1.7 min | 3.11 GB |
-| bias_loop | 3 | 56 to 69 s | 1.0 min | 2.71 GB |
-| unit_match | 4 | 31 to 54 s | 0.7 min | 2.70 GB |
-| comparator_offset | 11 | 27 to 47 s | 0.7 min | 0.08 GB |
-| gain_crossing | 1 (three crossings, one simulation each) | 7 to 14 s a simulation | under 0.1 min for the three | 2.93 GB |
-| logic_reset | 1 | (Icarus, not sampled) | 0.3 min | not sampled |
-| logic_bench | 1 | (Icarus, not sampled) | 0.1 min | not sampled |
-| array_match (array configuration) | 3 sampled | 2 to 25 s | 0.3 min | 2.41 GB |
-
-The wall times run from the first to the last sample of a run's simulations, so they leave out up to 20 s at each end; those of the three logic benches run from the first to the last file of their run folders.
+Scaled by the host-speed figure, this run would take about 130 minutes at the slowest reading of this host (16.2 s), and on a host of two cores the 21,202 s of CPU alone need about three hours, so CI's time is not met at every host and ci_time stays in the pending list. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in the run of 04:58, which was slower than this one.
 
 ## Use
 
@@ -198,7 +194,7 @@ and prints the clock count, the trim word, the cell spread and the INL and DNL o
 
     make check
 
-which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array, seven simulations at a time. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI. The results of its run of 2026-12-21, failures too, are in [doc/crossings.rst](doc/crossings.rst): every block figure meets its row there except the settling of the 0 to 1023 step at ff, 1.95 V, 125 C and high resistance (2.36 us, against the 2 us that the specification sets at the slow corner), and the comparator's SR latch was found with no defined state in normal mode; both are in the pending list.
+which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array. `.ci/run` passes `JOBS`, the simulations at a time, as the host's cores or as many runs of about 3.3 GB as its memory holds, whichever is fewer (seven on this host); `make check` alone runs seven. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI. The results of its run of 2026-12-21, failures too, are in [doc/crossings.rst](doc/crossings.rst). That run found the settling of the 0 to 1023 step at ff, 1.95 V, 125 C and high resistance at 2.36 us, against the 2 us that the specification sets at the slow corner, and the comparator's SR latch with no defined state in normal mode. Both are mended, and the crossings' configuration now holds a settling row at that crossing (0.292 us in a `signoff sim` run at 18:04 on 2026-12-22).
 
 `make model` compiles the Verilog-A model, `make records` writes the model's records into `doc/records` (about half a minute a corner) and `make plots` draws the datasheet's plots with gnuplot, for example `make plots AGREE_RUN=DIR SETTLE_RUN=DIR SEQUENCE_RUN=DIR` with run folders of model_agree, settle and trim_sequence at tt from `signoff sim`. `make power-runs` runs the power_code bench of `records/kautrim_records.toml` once at each of 19 static codes at tt for the power plot (`make plots POWER_RUNS=build/records/power/spec/power_code`). The records and plots are made outside CI, and gnuplot is needed only for the plots and their tests.
 
