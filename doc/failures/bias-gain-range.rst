@@ -20,3 +20,14 @@ ff, high resistance, 125 C, 1.95 V    5.5          8.9 %       49.0 %
 At 125 C the sense resistor carries 4.5 % (1.7 V) to 7.4 % (1.95 V) less than the cell's own current, because the dump path leaks from VDD in trim mode. The search therefore needs 3 to 5 codes more at the fast hot crossings than the bias alone would, and the trimmed full scale comes out that much high. Measured on the cell's own current, the room below at ff, 125 C is only 1.4 % (1.7 V) and 0.9 % (1.95 V). If that leak is removed, the ratio-one code must move up again, and with steps of at most 1.6 % the two ends then share about 8 % of room, short of 4.5 % at each. The leak has since been removed (failure note on the sense-node leak), and gain_crossing_low now misses at 0.82 % (1.95 V) and 1.36 % (1.7 V). It is listed in the pending list until the gain range is redesigned.
 
 A step of 1.55 % still fits inside the cell trim. After the gain search each cell at code 8 lies within 0.8 % of the target plus its own spread, and the cell trim reaches -1.56 % and +1.37 %.
+
+Attempts after the leak was mended
+----------------------------------
+
+Three attempts were recorded on 2026-12-22 to give the range its room back on the cell's own current. Each variant of ``kautrim_bias`` was run in a scratch clone with ``signoff sim signoff/kautrim.toml gain_crossing gain_trim --corner tt,ss,ff`` between 20:30 and 20:40, and none of them went into the design.
+
+1. Analysis (failure note on the sense-node leak). The fast hot crossings need code 0.53 to 0.88 and the slow cold one code 27.65, a gain span of 1.509. Room of 4.5 % at both ends asks for 1.648, and 31 steps of at most 1.6 % give 1.636.
+2. Ratio one moved up, with 113 fixed input units and 116 output units (ratio one at code 14), and with 114 and 115 (code 15). The room below and above came out at 2.39 and 3.64 %, and at 3.99 and 2.08 %. The two margins only trade against each other, at about 6.0 % together.
+3. Larger steps, with 112 and 115 fixed units (ratio one at code 14, steps of 1.535 to 1.578 %): 2.57 % below and 3.84 % above, 6.40 % together. The same with the reference's PMOS mirror twice as wide (w=128), in case its headroom at ss and -40 C cost tracking: 2.49 and 3.96 %, 6.44 % together, so that mirror is not where the tracking is lost.
+
+The gain rows held in every variant. Steps of up to 1.6 % can add only a little more, so the room of 9 % that both margins need is out of reach of a 5-bit geometric trim on this resistor. Two ways remain, and both are larger than this block: a sixth gain bit, which changes the word, or a sense resistor whose value spreads less over the resistor corners and temperature. The landed design keeps 112 and 117, which meets the high end (5.22 %) and misses the low end (0.82 %), and the row stays in the pending list.
