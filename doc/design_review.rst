@@ -185,7 +185,7 @@ The findings that the drawn array, the model and the crossings had left open wer
    * - F4
      - At ff and 125 C the off dump-to-VDD pfet leaked into the dump and so into the sense node, 5.7 % of the cell at 1.95 V, so the trim aimed every cell and the gain high when hot.
      - medium
-     - Two pfets in series with the node between them pulled to VSS in trim mode. The fix shows that the gain range is short at the fast hot crossings, where ``gain_crossing_low`` now misses at 0.82 % against 4.5 %. That row is listed with the analysis of the range.
+     - Two pfets in series with the node between them pulled to VSS in trim mode. The fix shows that the gain range is short at the fast hot crossings, where ``gain_crossing_low`` now misses at 0.82 % against 4.5 %. That row is listed with three recorded attempts on the range, which show it out of reach of a 5-bit geometric trim on this resistor.
      - ``sense_leak`` (row ``sense_leak``, 1 % at ff, 125 C, 1.7 and 1.95 V); ``gain_crossing``.
    * - F5
      - A deck with an undefined parameter left ngspice at its "Run Spice anyway?" question, and the tester waited until the bench's minutes ran out.

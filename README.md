@@ -155,7 +155,7 @@ The project's own rows, from the same run:
 | model's INL after its own trim, every code | 0.5 LSB | 0.184 LSB | ss sample 2 (6 runs) |
 | sequence word against the DC search of the same sample | 0 fields | 5 fields (unmet, pending) | ff sample 2 (6 runs, 4 of them above 0) |
 
-Every field in which the sequence and the DC search differed lies one code apart, and in 11 of the 12 the sequence's code is the higher one (tt sample 2: 2 fields, ss samples 1 and 2: 1 and 4, ff sample 2: 5). The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. The row gain_crossing_low passed at 6.2 % before the sense node's leak was mended, and only because of it. Magic's resistance extraction of the array did not finish, which stands there as a 'tool:' row.
+Every field in which the sequence and the DC search differed lies one code apart, and in 11 of the 12 the sequence's code is the higher one (tt sample 2: 2 fields, ss samples 1 and 2: 1 and 4, ff sample 2: 5). The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. The row gain_crossing_low passed at 6.2 % before the sense node's leak was mended, and only because of it. Three recorded attempts on the gain range left its two margins at about 6 % together, so it is out of reach of a 5-bit geometric trim on this resistor (failure note on the gain range at the crossings). Magic's resistance extraction of the array did not finish, which stands there as a 'tool:' row.
 
 Against the whole run of 04:58 that day, before the cascode bias, the comparator's state and the ladder were mended, the code walks on nominal devices fell from 0.159 to 0.109 LSB at tt and from 0.301 to 0.151 LSB at the worst corner. Both read the output a fixed time after each code, so this is most likely the slow creep of the former VCAS, which was not checked further. The figures over mismatch samples moved as well (INL after trim over 16 samples from 0.254 to 0.219 LSB), but the new devices lengthen the list of instances to which a sample's draws are dealt, which may give other draws to the old devices (not checked), so those figures are not compared sample by sample. The full-scale power at tt rose from 0.065 to 0.0845 mW and the code-0 power from 0.303 to 0.323 mW, because the twelve VCAS stacks draw 11 uA.
 
