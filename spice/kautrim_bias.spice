@@ -493,7 +493,7 @@ xvcas10 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2
 xvtri10 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvcas11 vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.9488 as=2.436 pd=15.76 ps=19.7
 xvtri11 vx vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvcasdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, twice the line's own, holds the step's charge so vcas dips about 3 mV, not 11
+xvcasdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ 40 pF, about as much as the 21 cascodes' gates (6,900 um2 of channel in saturation), so with the stacks vcas dips about 3 mV at a step, not 11
 
 * preamp tail bias
 xvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

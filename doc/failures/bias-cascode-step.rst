@@ -13,7 +13,7 @@ More current alone shortens the recovery but steepens it. Eight stacks (about 8 
 Fix
 ---
 
-The stack is now twelve copies of the former one, each fed by its own copy of the pb mirror device, so VCAS keeps its voltage (0.9535 V at tt) and its impedance drops twelvefold. A 40 pF MIM capacitor (141 by 141 um) on VCAS, about twice the line's own capacitance, holds the charge of the step, so the dip is about 3 mV. Sixteen stacks were tried first and settled a little faster at ff, but they put the supply current at full scale at 51 uA against the 50 uA budgeted for the bias branches. With twelve the extra 11 uA costs 20 uW and the supply draws 47.0 uA at full scale at tt.
+The stack is now twelve copies of the former one, each fed by its own copy of the pb mirror device, so VCAS keeps its voltage (0.9535 V at tt) and its impedance drops twelvefold. A 40 pF MIM capacitor (141 by 141 um) on VCAS holds the charge of the step, so the dip is about 3 mV. The line's own capacitance is of the same order: the 21 cascodes hold about 6,900 um2 of gate at l=4, roughly 38 pF in saturation at 8.3 fF/um2. An estimate of 20 pF, made from how the recovery time scaled with the added capacitor, is lower than that, so the capacitor is taken as about equal to the line's own, not twice it. Sixteen stacks were tried first and settled a little faster at ff, but they put the supply current at full scale at 51 uA against the 50 uA budgeted for the bias branches. With twelve the extra 11 uA costs 20 uW and the supply draws 47.0 uA at full scale at tt.
 
 .. list-table:: Settle bench at tt, extracted array
    :header-rows: 1

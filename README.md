@@ -87,7 +87,7 @@ Both benches ran in the whole CI run of 19:24 on 2026-12-22 described under Resu
 | model's INL with the blank word, every code (printed) | | 0.233 LSB | 0.266 LSB | 0.203 LSB |
 | model's DNL after its own trim, every code (printed) | | 0.139 LSB | 0.135 LSB | 0.123 LSB |
 
-A model_agree run took 407 to 448 s of CPU in that run, most of it the whole macro's transient, and a model_trim run under a minute. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array generator and its netlist and draws a shorted dummy in its place in the layout, so the extracted array that the benches simulate lacks it too. In the same CI run the row model_inl_trim caught it at 0.94 to 1.02 LSB in all six runs.
+A model_agree run took 364 to 407 s of CPU in that run, most of it the whole macro's transient, and a model_trim run under a minute. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array generator and its netlist and draws a shorted dummy in its place in the layout, so the extracted array that the benches simulate lacks it too. In the same CI run the row model_inl_trim caught it at 0.94 to 1.02 LSB in all six runs.
 
 Longer records run on the model outside CI. `make records` reads the fitted parameters of each corner in `doc/records/model_parameters_*.txt` (made by `benches/model_parameters.tcl` from the log of a model_trim run, which each file names) and writes to `doc/records` the INL and DNL before and after trim over 64 samples of random unit mismatch (0.8 % sigma, seeds 1 to 64), against a linear and a quadratic threshold gradient of up to 8 mV across the array, and against IOUT, with the command, seeds and parameters in each file's header. The unit positions come from `layout/kautrim_array.tcl`.
 
