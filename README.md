@@ -161,6 +161,8 @@ Against the whole run of 04:58 that day, before the cascode bias, the comparator
 
 ### Run time and memory
 
+The last whole `.ci/run`, of commit c00b129 in a fresh clone with an empty HOME, started at 20:46 on 2026-12-22 and exited 0 after 4,112 s (69 minutes), with 26,118 s of CPU in its runs and a peak of 22.1 GB in use. The developers' host-speed figure (the fixed deck of 1,023 units) read 7.2 s at its start, and `.ci/run`'s own deck gave 7.2 s too. Its spec figures equal, item by item, those of the run of 19:24 described below, and the commits after c00b129 change only this section. Scaled by the host-speed figure it would take about 154 minutes at the slowest reading of this host (16.2 s). It was a fifth slower than the run of 19:24 at almost the same host-speed figure (a trim sequence 1,964 to 2,057 s of CPU, a model_agree transient 461 to 522 s, read from each ngspice process every 20 s). Every bench's `minutes` is still at least 2.5 times its longest run in it (a trim sequence, DC search included, under 40 minutes against 240).
+
 The whole `.ci/run` of commit e47d2c7 started at 19:24 on 2026-12-22 in a fresh clone with an empty HOME and exited 0. It printed 8 cores, 23 GB of memory, a host-speed figure of 6.8 s (`tcl/host_speed.tcl`, one operating point of 1,023 two-device units, the deck the developers time their hosts with) and seven simulations at a time, and at its end a wall time of 3,292 s (55 minutes), 21,202 s of CPU in its runs and a peak of 22.2 GB of memory in use. Nothing else ran on the host during it. Its three planted faults were caught by their rows in 213 s, and its spec figures equal, item by item, those of the run of commit c56b992 at 18:15.
 
 `make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time first, because signoff starts runs in the order of the rows and the locked file's rows come first, and the array's configuration ran beside them. The six trim sequences ran from about 19:35 to 20:04, at 1,564 to 1,642 s of CPU each, while the seventh slot took the function bench and the short benches. The six model_agree runs followed from about 20:01 to 20:12 (364 to 407 s of CPU each), then the logic's flow, the block benches and the model_trim runs. The macro's spec check ended after 3,022 s.
