@@ -47,7 +47,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 
 .control
 save i(vout)
-tran 20n 22u
+tran 20n 22u 0 1u
 meas tran low avg i(vout) from=12u to=14u
 meas tran high avg i(vout) from=20u to=22u
 let fs_shift_na = abs(high - low) * 1e9

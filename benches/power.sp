@@ -47,7 +47,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 
 .control
 save i(vsupply) i(vvref) v(vpwr) v(vref_source)
-tran 20n 60u
+tran 20n 60u 0 1u
 meas tran supply_volts avg v(vpwr) from=32u to=40u
 meas tran reference_volts avg v(vref_source) from=32u to=40u
 meas tran supply_first avg i(vsupply) from=12u to=20u

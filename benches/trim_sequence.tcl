@@ -7,20 +7,16 @@ foreach library {macro_deck linearity} {
 
 set folder [kautrim::dcbench::environment SIGNOFF_DIR]
 set supply [kautrim::dcbench::environment SIGNOFF_VDD]
-set settle 1e-6
 
 # deck of the whole macro, driven by the production procedure through a pipe
 set deck [kautrim::macro::write_deck "trim sequence on the whole macro" sequence.sp]
 
-# production trim, then the word through the fuse pins in normal mode, its
-# segments measured with the output held at each end of the compliance range
-set codes [kautrim::linearity::segment_codes]
-set volts_list {0.6 1.2}
-set stop [expr {2.75e-6 + 103e-6 + ([llength $codes] * [llength $volts_list] + 2) * $settle}]
+# the transient ends with the word: its readback is made on dc points of the same sample
+set stop [expr {2.75e-6 + 103e-6}]
 set tester [kautrim::ngspice_tester::create $deck -stop $stop -supply $supply]
 
 # only the measured nodes are kept: a whole-circuit save grows past 4 GB by DONE
-set saved {i(vload) v(done) v(trim_err) v(xdut.xcore.sense) v(xdut.cmp)}
+set saved {v(done) v(trim_err) v(xdut.xcore.sense) v(xdut.cmp)}
 for {set bit 0} {$bit < 65} {incr bit} { lappend saved v(word$bit) }
 {*}$tester save {*}$saved
 
@@ -37,30 +33,7 @@ if {[catch {kautrim::production::run $tester [file join $folder fuse_map.txt]} r
 lassign $result word clocks
 puts "word $word ([kautrim::trim_search::word_hex $word])"
 puts "clocks = $clocks"
-
-# the regulator's 2 kOhm gives way to 100 Ohm, as in the dc benches, so IOUT sits within 13 mV of the source
-set reply [{*}$tester send "alter rload 100"]
-if {[string trim $reply] ne ""} {
-    error "trim_sequence: ngspice refused the load: [string trim $reply]"
-}
-set sets {}
-set spread 0.0
-foreach volts $volts_list {
-    {*}$tester send "alter vload dc = $volts"
-    set currents {}
-    foreach code $codes {
-        for {set bit 0} {$bit < 10} {incr bit} {
-            {*}$tester send "alter vcode$bit dc = [expr {(($code >> $bit) & 1) * $supply}]"
-        }
-        {*}$tester settle $settle
-        lappend currents [expr {-[{*}$tester measure "i(vload)"]}]
-    }
-    set segments [kautrim::linearity::segments $currents]
-    lappend sets $segments
-    set cells [lindex $segments 1]
-    puts "cells through fuse at $volts V [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
-    set spread [expr {max($spread, [kautrim::linearity::cell_spread $cells])}]
-}
+puts "fuse map [file join $folder fuse_map.txt]"
 
 # waveform for the datasheet's plot
 {*}$tester send "set wr_singlescale"
@@ -70,6 +43,25 @@ if {[string trim $reply] ne ""} {
 }
 {*}$tester close
 
+# the same sample on dc points: the core is placed first in both decks, so its mismatch
+# draws are the same. The word's segments are read at the output, code by code, with
+# IOUT held at each end of the compliance range, and the word is searched again
+set session [kautrim::dcbench::open_session]
+lassign [kautrim::trim_search::decode $word] sequence_gain sequence_codes
+set codes [kautrim::linearity::segment_codes]
+set sets {}
+set spread 0.0
+foreach volts {0.6 1.2} {
+    set currents [kautrim::dcbench::code_currents $session $sequence_gain $sequence_codes $volts $codes]
+    set segments [kautrim::linearity::segments $currents]
+    lappend sets $segments
+    set cells [lindex $segments 1]
+    puts "cells of the word at $volts V [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
+    set spread [expr {max($spread, [kautrim::linearity::cell_spread $cells])}]
+}
+set found [kautrim::dcbench::search $session]
+{*}$session close
+
 set linearity [kautrim::linearity::worst $sets]
 puts [format "cell_spread_lsb = %.4f" $spread]
 puts [format "word_inl_lsb = %.4f" [expr {abs([dict get $linearity inl])}]]
@@ -78,11 +70,6 @@ if {[dict get $linearity missing]} {
     puts "missing code after trim"
 }
 
-# the same sample searched on dc points
-set session [kautrim::dcbench::open_session]
-set found [kautrim::dcbench::search $session]
-{*}$session close
-lassign [kautrim::trim_search::decode $word] sequence_gain sequence_codes
 set differing [expr {[dict get $found gain] != $sequence_gain}]
 foreach first [dict get $found codes] second $sequence_codes {
     incr differing [expr {$first != $second}]

@@ -320,6 +320,37 @@ proc kautrim::dcbench::segments {session gain codes volts_list} {
     return $result
 }
 
+# steering of a static code as the logic decodes it in normal mode: MSB cell k conducts
+# while the top four bits of the code exceed k, and the binary bits follow the low six
+proc kautrim::dcbench::code_levels {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+        error "dcbench: code must be a whole number from 0 to 1023, got '$code'"
+    }
+    set levels [dict create]
+    for {set index 0} {$index < 15} {incr index} {
+        dict set levels steer$index [expr {($code >> 6) > $index}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set levels steer[expr {15 + $bit}] [expr {($code >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# output current at each code in normal mode, with a word's gain and cell codes on the trim
+# pins as the logic passes FUSE through, and IOUT held at one voltage
+proc kautrim::dcbench::code_currents {session gain codes volts code_list} {
+    set wanted [word_levels $gain $codes]
+    dict set wanted sense_en 0
+    apply $session [dict merge $wanted [code_levels [lindex $code_list 0]]]
+    output $session $volts
+    set currents {}
+    foreach code $code_list {
+        move $session [dict merge $wanted [code_levels $code]]
+        lappend currents [expr {-[last_value $session "i(vout)"]}]
+    }
+    return $currents
+}
+
 # the output moved to a voltage through the bench's 100 Ohm, and the point solved
 proc kautrim::dcbench::output {session volts} {
     variable output_volts

@@ -116,3 +116,33 @@ proc kautrim::production::read_fuse_map {path} {
     }
     return $fields
 }
+
+# the outcome of one production run from its folder: a fuse map is written only after
+# DONE with TRIM_ERR low, so a folder without one is a failed trim, whose reason the
+# bench's log gives
+proc kautrim::production::run_result {folder {log command.log}} {
+    variable clock_limit
+    set map [file join $folder fuse_map.txt]
+    if {![file exists $map]} {
+        set reason "no fuse map written"
+        if {[file readable [file join $folder $log]]} {
+            set channel [open [file join $folder $log]]
+            set text [read $channel]
+            close $channel
+            if {[regexp -line {^production: (.*)$} $text -> message]} {
+                set reason $message
+            }
+        }
+        error "run_result: trim failed in $folder: $reason"
+    }
+    set fields [read_fuse_map $map]
+    if {![dict exists $fields clocks]} {
+        error "run_result: $map has no clocks line"
+    }
+    set clocks [dict get $fields clocks]
+    if {![string is integer -strict $clocks] || $clocks < 1 || $clocks > $clock_limit} {
+        error "run_result: $map gives $clocks clocks, outside 1 to $clock_limit"
+    }
+    return [dict create map [file normalize $map] word [dict get $fields word] \
+        hex [dict get $fields hex] clocks $clocks]
+}

@@ -197,4 +197,59 @@ test map-garbled {a map line without a value fails} -body {
     file delete $map
 } -returnCodes error -match glob -result {*not a name and a value*}
 
+set folder [file join [temporaryDirectory] production_result]
+
+test result-done {a run folder with a fuse map gives its clocks, word and map} -setup {
+    file mkdir $folder
+    file copy -force [file join $here cases fuse_map_91.txt] [file join $folder fuse_map.txt]
+} -body {
+    set result [kautrim::production::run_result $folder]
+    list [dict get $result clocks] [string equal [dict get $result word] $word] \
+        [dict get $result hex] [file tail [dict get $result map]]
+} -cleanup {
+    file delete -force $folder
+} -result [list 91 1 [kautrim::trim_search::word_hex $word] fuse_map.txt]
+
+test result-failed {a run folder without a fuse map fails with the bench's reason} -setup {
+    file mkdir $folder
+    set channel [open [file join $folder command.log] w]
+    puts $channel "production: run: TRIM_ERR asserted, word 0 rejected after 90 clocks"
+    close $channel
+} -body {
+    kautrim::production::run_result $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*trim failed in*TRIM_ERR asserted*}
+
+test result-empty {an empty run folder fails} -setup {
+    file mkdir $folder
+} -body {
+    kautrim::production::run_result $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*no fuse map written}
+
+test result-late {a map that records more than 100 clocks fails} -setup {
+    file mkdir $folder
+    set text [string map {"clocks 91" "clocks 101"} [read_text [file join $here cases fuse_map_91.txt]]]
+    set channel [open [file join $folder fuse_map.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    kautrim::production::run_result $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*101 clocks, outside 1 to 100}
+
+test result-garbled {a map with a garbled line fails} -setup {
+    file mkdir $folder
+    set channel [open [file join $folder fuse_map.txt] w]
+    puts $channel "gain 19 extra"
+    close $channel
+} -body {
+    kautrim::production::run_result $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*not a name and a value*}
+
 cleanupTests
