@@ -105,6 +105,23 @@ power-runs: all
 	$(SIGNOFF) sim records/kautrim_records.toml power_code --corner $(PLOT_CORNER) --at code=$(POWER_CODES) \
 		-j $(JOBS) --out $(BUILD)/records/power
 
+# outside CI: the drawn array with wire resistance, extracted through signoff (several
+# minutes of Magic), and the drop of its source plane at full scale in doc/records
+WIRE := $(BUILD)/wire
+
+.PHONY: wire-resistance
+wire-resistance: $(WIRE)/kautrim_array.spice $(BUILD)/extracted/kautrim_array.spice
+	$(TCLSH) benches/array_wire.tcl -wire $(WIRE) -plain $(BUILD)/extracted/kautrim_array.spice \
+		-out doc/records/array_wire_tt.txt
+
+$(WIRE)/kautrim_array.spice: $(BUILD)/layout/kautrim_array.gds records/kautrim_wire.toml
+	rm -rf $(WIRE)
+	mkdir -p $(WIRE)
+	$(TCLSH) tcl/host_speed.tcl $(WIRE)/host_speed > $(WIRE)/host_speed.txt
+	date '+started = %Y-%m-%d %H:%M:%S' > $(WIRE)/extraction.txt
+	/usr/bin/time -a -o $(WIRE)/extraction.txt -f 'user_s = %U\nsystem_s = %S\nwall_s = %e' \
+		$(SIGNOFF) extract records/kautrim_wire.toml kautrim_array --out $(WIRE)/signoff --to $(WIRE)
+
 clean:
 	rm -rf $(BUILD)
 
