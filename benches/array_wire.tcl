@@ -60,7 +60,7 @@ foreach middle [dict keys $plain_units] {
 set models [kautrim::wire::model_section [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
 # the drops sought are a few microvolts and the current errors near 1e-4, so the tolerances
 # sit far below both. klu solves both netlists, because the wired one holds a large network
-set deck_options [dict create temp 27 vdd 1.8 iref 8e-6 vref 1.2 drain_volts 0.9 \
+set deck_options [dict create temp 27 vdd 1.8 iref 8e-6 vref 1.2 drain_volts 0.9 pin_volts 0 \
     spice_options "klu reltol=1e-6 abstol=1e-15 vntol=1e-12" \
     includes [list [file join $root spice kautrim_bias.spice] [file join $root benches supplies.spice]]]
 
@@ -71,17 +71,15 @@ set handle [open [file join $work .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
 close $handle
 
-# both runs at once, each with its own time
-set pipes [dict create]
-set plane [kautrim::wire::plane_nodes $wired_netlist $wired_units]
-foreach {name netlist units nodes} [list plain $plain_netlist $plain_units {} wired $wired_netlist $wired_units $plane] {
+proc start {work name deck} {
     set handle [open [file join $work $name.sp] w]
-    puts -nonewline $handle [kautrim::wire::deck "array at full scale, $name" $models $netlist $units $nodes $deck_options]
+    puts -nonewline $handle $deck
     close $handle
-    dict set pipes $name [open "|sh -c {cd $work && exec /usr/bin/time -o $name.time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e' stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err}" r]
+    return [open "|sh -c {cd $work && exec /usr/bin/time -o $name.time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e' stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err}" r]
 }
-set runs [dict create]
-dict for {name pipe} $pipes {
+
+# returns {cpu wall}
+proc finish {work name pipe} {
     if {[catch {close $pipe} message]} {
         error "array_wire: ngspice failed on $name.sp ($message), see [file join $work $name.log]"
     }
@@ -90,7 +88,18 @@ dict for {name pipe} $pipes {
         error "array_wire: ngspice on $name.sp: $found"
     }
     set times [read_text [file join $work $name.time]]
-    dict set runs $name [list [expr {[figure $times user_s] + [figure $times system_s]}] [figure $times wall_s]]
+    return [list [expr {[figure $times user_s] + [figure $times system_s]}] [figure $times wall_s]]
+}
+
+# both extractions at once
+set plane [kautrim::wire::plane_nodes $wired_netlist $wired_units]
+set pipes [dict create]
+foreach {name netlist units nodes} [list plain $plain_netlist $plain_units {} wired $wired_netlist $wired_units $plane] {
+    dict set pipes $name [start $work $name [kautrim::wire::deck "array at full scale, $name" $models $netlist $units $nodes $deck_options]]
+}
+set runs [dict create]
+dict for {name pipe} $pipes {
+    dict set runs $name [finish $work $name $pipe]
 }
 
 set plain [kautrim::wire::read_log [read_text [file join $work plain.log]] $plain_units]
@@ -99,6 +108,22 @@ set wired [kautrim::wire::read_log $wired_log $wired_units]
 set result [kautrim::wire::compare $plain_units $plain $wired [kautrim::wire::read_plane $wired_log $plane]]
 set relative [kautrim::wire::relative_lsb $result]
 set lsb [dict get $result lsb]
+
+# the share of the source drop: the capacitance-only array with its pin raised by the
+# mean drop at the unit sources
+set mean_drop 0.0
+dict for {middle values} $wired {
+    set mean_drop [expr {$mean_drop + [dict get $values source] / [dict size $wired]}]
+}
+set lifted_options [dict replace $deck_options pin_volts [format %.6g $mean_drop]]
+dict set runs lifted [finish $work lifted [start $work lifted \
+    [kautrim::wire::deck "array at full scale, pin raised" $models $plain_netlist $plain_units {} $lifted_options]]]
+set lifted [kautrim::wire::read_log [read_text [file join $work lifted.log]] $plain_units]
+set lifted_pct 0.0
+dict for {middle values} $plain {
+    set lifted_pct [expr {$lifted_pct + 100.0 * ([dict get $lifted $middle current] / [dict get $values current] - 1) / [dict size $plain]}]
+}
+set middle_ohms [dict values [kautrim::wire::middle_ohms $wired_netlist $wired_units]]
 
 # record
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
@@ -113,8 +138,8 @@ set lines [list \
         $extraction_started $extraction_cpu $extraction_wall] \
     [format "# resistors: %d written by Magic, %d in the simulated netlist once signoff has reduced the inner nodes" \
         $magic_resistors $resistors] \
-    [format "# simulation: one op each, without wire resistance %.0f s of CPU and %.0f s wall, with it %.0f s of CPU and %.0f s wall" \
-        {*}[dict get $runs plain] {*}[dict get $runs wired]] \
+    [format "# simulation: one op each, without wire resistance %.0f s of CPU and %.0f s wall, with it %.0f s of CPU and %.0f s wall, pin raised %.0f s of CPU" \
+        {*}[dict get $runs plain] {*}[dict get $runs wired] [lindex [dict get $runs lifted] 0]] \
     "# drains at 0.9 V through the cascodes, gain code 16, every unit conducting" \
     "" \
     [format "full_scale_ua = %.4f" [expr {[dict get $result full_scale_before] * 1e6}]] \
@@ -126,6 +151,10 @@ set lines [list \
     [format "largest_unit_error_pct = %.5f" [dict get $result largest_unit_error_pct]] \
     [format "full_scale_error_lsb = %.4f" [dict get $result full_scale_error_lsb]] \
     [format "worst_group_error_less_gain_lsb = %.5f" $relative] \
+    [format "mean_source_drop_uv = %.3f" [expr {$mean_drop * 1e6}]] \
+    [format "error_of_mean_source_drop_pct = %.5f" $lifted_pct] \
+    [expr {[llength $middle_ohms] == 0 ? "middle_strap_ohms = none" : [format "middle_strap_ohms = %s to %s in %d units" \
+        [tcl::mathfunc::min {*}$middle_ohms] [tcl::mathfunc::max {*}$middle_ohms] [llength $middle_ohms]]}] \
     "" \
     "# group units current_ua error_pct error_lsb"]
 foreach row [dict get $result groups] {
@@ -142,7 +171,7 @@ set handle [open $out w]
 puts $handle [join $lines \n]
 close $handle
 
-foreach line [lrange $lines 0 17] {
+foreach line [lrange $lines 0 20] {
     puts $line
 }
 puts "wrote $out"

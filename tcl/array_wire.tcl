@@ -146,11 +146,37 @@ proc kautrim::wire::plane_nodes {path units} {
     return [lsort [dict keys $found]]
 }
 
+# the resistance inside each unit's middle net, where the extraction gives it as one
+# resistor; a middle net without one is left out
+proc kautrim::wire::middle_ohms {path units} {
+    set found [dict create]
+    foreach line [kautrim::units::subcircuit $path kautrim_array] {
+        if {![regexp -nocase {^r\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+            continue
+        }
+        set net [kautrim::units::net $first]
+        if {$net ne [kautrim::units::net $second] || ![dict exists $units $net]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "wire: resistor '$line' has no value in ohms"
+        }
+        dict lappend found $net $value
+    }
+    set ohms [dict create]
+    dict for {net values} $found {
+        if {[llength $values] == 1} {
+            dict set ohms $net [lindex $values 0]
+        }
+    }
+    return $ohms
+}
+
 proc kautrim::wire::current_probe {unit} {
     return "@m.xarray.[dict get $unit device].msky130_fd_pr__nfet_01v8\[id\]"
 }
 
-# the port itself is tied to ground in the deck, so it has no vector of its own
+# the port itself is the pin's source in the deck, so it has no vector inside the array
 proc kautrim::wire::voltage_probe {unit} {
     set node [dict get $unit source]
     if {$node eq "vss"} {
@@ -192,7 +218,8 @@ proc kautrim::wire::model_section {path name} {
     return $cards
 }
 
-# full scale: every cascode drain at drain_volts and every 64th unit into its cell
+# full scale: every cascode drain at drain_volts, every 64th unit into its cell and the
+# vss pin at pin_volts
 proc kautrim::wire::deck {title models netlist units plane options} {
     set ports {vg vcas}
     foreach prefix {s u c} {
@@ -203,7 +230,7 @@ proc kautrim::wire::deck {title models netlist units plane options} {
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend ports b$bit
     }
-    lappend ports 0
+    lappend ports pin
 
     set lines [list $title {*}$models]
     lappend lines ".temp [dict get $options temp]"
@@ -213,6 +240,7 @@ proc kautrim::wire::deck {title models netlist units plane options} {
         lappend lines ".include $file"
     }
     lappend lines "xarray [join [lmap port $ports {regsub {^[cb](\d+)$} $port drain}]] kautrim_array"
+    lappend lines "vpin pin 0 [dict get $options pin_volts]"
     lappend lines "vdrain drain 0 [dict get $options drain_volts]"
     for {set cell 0} {$cell < 15} {incr cell} {
         lappend lines "vtie$cell u$cell s$cell 0"

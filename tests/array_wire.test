@@ -33,12 +33,34 @@ test wire-groups {two units are no array} -body {
 test wire-probes {no probe on the port, since the deck ties it to ground} -body {
     set units [kautrim::wire::units [file join $cases wire_units.spice]]
     set deck [kautrim::wire::deck title {} array.spice $units {vss__vssn9} [dict create temp 27 vdd 1.8 iref 8e-6 \
-        vref 1.2 drain_volts 0.9 spice_options reltol=1e-6 includes {}]]
+        vref 1.2 drain_volts 0.9 pin_volts 0 spice_options reltol=1e-6 includes {}]]
     lsearch -all -inline -regexp [split $deck \n] {^(save|print) }
 } -result {{save @m.xarray.x0.msky130_fd_pr__nfet_01v8[id]} {save v(xarray.vss__vssn7)}\
 {save @m.xarray.x3.msky130_fd_pr__nfet_01v8[id]} {save v(xarray.vss__vssn9)}\
 {print @m.xarray.x0.msky130_fd_pr__nfet_01v8[id]} {print v(xarray.vss__vssn7)}\
 {print @m.xarray.x3.msky130_fd_pr__nfet_01v8[id]} {print v(xarray.vss__vssn9)}}
+
+test wire-pin {the array's vss on its own source, raised as asked} -body {
+    set units [kautrim::wire::units [file join $cases wire_units.spice]]
+    set deck [kautrim::wire::deck title {} array.spice $units {} [dict create temp 27 vdd 1.8 iref 8e-6 \
+        vref 1.2 drain_volts 0.9 pin_volts 1.9e-05 spice_options reltol=1e-6 includes {}]]
+    list [lindex [lsearch -inline -regexp [split $deck \n] {^xarray }] end-1] [lsearch -inline -regexp [split $deck \n] {^vpin }]
+} -result {pin {vpin pin 0 1.9e-05}}
+
+test wire-middle {the strap of a unit whose middle net has one resistor} -body {
+    set path [file join $cases wire_units.spice]
+    kautrim::wire::middle_ohms $path [kautrim::wire::units $path]
+} -result {net_30_20 266.358}
+
+test wire-middle-garbled {a strap whose value is no number fails} -setup {
+    set source [open [file join $cases wire_units.spice]]
+    set path [makeFile [string map {266.358 266.3.58} [read $source]] wire_garbled.spice]
+    close $source
+} -body {
+    kautrim::wire::middle_ohms $path [kautrim::wire::units $path]
+} -cleanup {
+    removeFile wire_garbled.spice
+} -returnCodes error -result {wire: resistor 'Rw3 net_30_20 net_30_20__net_30_20n1 266.3.58' has no value in ohms}
 
 test wire-plane {the plane's nodes are those of vss that no unit source takes} -body {
     set path [file join $cases wire_units.spice]

@@ -10,5 +10,6 @@ X5 c0 vcas s0 vss sky130_fd_pr__nfet_01v8 ad=0.97 pd=7.01 as=0.97 ps=7.01 w=6.72
 Rw0 s0 s0__s0n4 0.5
 Rw1 vss vss__vssn7 0.25
 Rw2 vss__vssn7 vss__vssn9 0.1
+Rw3 net_30_20 net_30_20__net_30_20n1 266.358
 Cw0 vss__vssn9 vg 1e-15
 .ends kautrim_array
