@@ -42,9 +42,7 @@ Ports are labelled in the top cell: ``vg``, ``s_k``, ``u_k`` on met3, ``c_k``, `
 Source plane
 ------------
 
-Every unit source is stacked up to one met3 plane that covers the array, the dummy ring and the substrate tap ring. The plane carries the whole output current, so its drop was computed before it was drawn against a budget of 0.1 mV at full scale (128 uA).
-
-The plane is 302 by 323 um of met3 at 47 mOhm per square. With the current entering evenly over the plane and leaving along one edge, the far edge sits
+Every unit source is stacked up to one met3 plane that covers the array, the dummy ring and the substrate tap ring. The plane carries the whole output current, so its drop is budgeted at 0.1 mV at full scale (128 uA). It was sized by hand before it was drawn. The plane is 302 by 323 um of met3 at 47 mOhm per square. With the current entering evenly over the plane and leaving along one edge, the far edge sits
 
   V = R_sheet I L / (2 W) = 0.047 x 128 uA x 1.07 / 2 = 3.2 uV
 
@@ -52,7 +50,24 @@ above the near edge. With the current leaving at one point of 0.5 um radius at t
 
   V = R_sheet I / (2 pi) (ln(R / r) - 1/2) = 0.047 x 128 uA / (2 pi) x (ln(170 / 0.5) - 0.5) = 5.1 uV.
 
-Either is at most 5 % of the budget. At 0.24 V overdrive (gm/I about 8.3 per V) 5.1 uV moves a unit by 0.004 %. The vias from each source to the plane (a diffusion contact, mcon, via1 and via2, about 100 Ohm in all) are identical for every unit, so their 13 uV at 125 nA is common to all units and moves no unit against another. Magic's resistance extraction did not finish on this cell (one net was still open after 29 minutes, with the other 1,022 done in 6), so the extracted netlist carries wiring capacitance only and this computation bounds the plane's drop.
+``make wire-resistance`` measures the drawn plane. It extracts the array with wire resistance through signoff (``records/kautrim_wire.toml``, parasitics "rc"), which is not part of CI, and runs one operating point of that netlist and one of the capacitance-only extraction of the same layout at tt and 27 C with nominal devices. Both are held as the array's own bench holds them: gain code 16 on the bias block, every cascode drain at 0.9 V and every unit conducting, which gives 132.6 uA at full scale. The units of the two netlists are matched by their middle nodes, and ``benches/array_wire.tcl`` writes every unit and group to ``doc/records/array_wire_tt.txt``. The figures below come from the run of 2026-12-23 on host vm at a host-speed of 6.2 s, whose extraction started at 02:03 and whose measurement ran at 02:16 on commit 30d8f6e. Magic's extraction took 440 s of CPU and 441 s of wall time and wrote 416,563 resistors, which signoff reduces to 45,252 in the simulated netlist. The operating points took 9 s of CPU without the wire resistance and 22 s with it.
+
+=========================================================  ======================
+Result at full scale, tt                                   Value
+=========================================================  ======================
+Largest drop of the plane against the ``vss`` pin          1.15 uV
+Largest drop at a unit source against the ``vss`` pin      19.2 uV
+Spread of the unit source drops over the array             0.90 uV
+Largest unit current error                                 -0.043 %
+Current errors of the MSB cells                            -0.0416 to -0.0420 %
+Current errors of the binary bits                          -0.0397 to -0.0408 %
+Full-scale current error                                   -0.43 LSB
+Largest cell or bit error, less the full-scale change      0.0003 LSB
+=========================================================  ======================
+
+The plane's drop is taken at the 1,905 nodes of the ``vss`` net through which no unit current leaves (dummy terminals, device bodies and taps), and it stays near 1 % of the budget. The drop at each unit source adds the unit's own contact stack from diffusion to met3, about 18 uV at 130 nA and the same for every unit. The drop rises from the middle row, where the current leaves the plane, towards the top and bottom rows. Even the largest source drop is under a fifth of the budget.
+
+Most of each unit's current error comes from its middle node, not from the plane. The met1 strap that joins the two devices of a unit, with its two diffusion contacts, is 266 Ohm in every unit, and its 35 uV degenerates the upper device. The same run raises the ``vss`` pin of the capacitance-only array by the mean source drop (18.9 uV), which lowers the units by 0.015 % on average, so the strap accounts for the other 0.027 %. Both resistances are the same in every unit, so together they act as a gain error of 0.042 % (0.43 LSB at full scale, far below one gain step of 1.5 %) and move no cell against another. Each MSB cell loses 0.027 LSB and bit 5 loses 0.013 LSB, and once the full-scale change is taken out the largest group error is 0.0003 LSB.
 
 Gate plane
 ----------
