@@ -66,7 +66,7 @@ The plan was read against the requirements before any circuit existed, by reader
      - The rows that the specification sets on the extracted array were planned on the hand-written netlist. A source plane 1 mV higher under the binary bits costs 0.63 LSB at every segment boundary, which no trim removes.
      - medium
      - ``trim_inl`` and ``compliance`` must instantiate the extracted array, with wire resistance, and fail when that netlist is missing.
-     - Every bench that holds the array simulates its extracted netlist, and signoff fails a run whose layout cannot be extracted. Magic's resistance extraction did not finish on the array, so the source plane's drop is bounded by hand at 5.1 uV against the 0.1 mV budget, and the wire resistance stays a 'tool:' row in ``signoff/pending``.
+     - Every bench that holds the array simulates its extracted netlist, and signoff fails a run whose layout cannot be extracted. The array's wire resistance is extracted outside CI by ``make wire-resistance``: at full scale and tt the source plane drops at most 1.15 uV and a unit source 19.2 uV against the 0.1 mV budget, and the units' own wiring lowers every unit alike by 0.042 %, a gain error (record ``doc/records/array_wire_tt.txt``).
    * - C3
      - With a 0.8 us gate line, the 8-step gain trial is judged 2.5 us after its change with a third of a step still missing. The gain can land one code high, and a healthy cell then needs a code below 0, so TRIM_ERR rejects a good macro.
      - medium
