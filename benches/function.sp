@@ -188,7 +188,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 
 .control
 save i(vload)
-tran 50n 210.000u 0 1u
+tran 50n 210.000u
 linearize i(vload)
 let current = i(vload)
 echo "asymmetric_word 19 1 14 3 12 6 9 2 13 4 11 7 8 5 10 0" > function_currents.txt

@@ -135,7 +135,7 @@ puts $output $line
 
 puts $output "\n.control"
 puts $output "save i(vload)"
-puts $output [format "tran 50n %.3fu 0 1u" $time]
+puts $output [format "tran 50n %.3fu" $time]
 
 # a uniform grid, so that each sample is an index and no measure prints it
 puts $output "linearize i(vload)"
