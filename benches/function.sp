@@ -187,6 +187,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 + word64 done trim_err vpwr 0 kautrim
 
 .control
+set xtrtol=7
 save i(vload)
 tran 50n 210.000u
 linearize i(vload)

@@ -134,6 +134,9 @@ foreach port [concat $ports kautrim] {
 puts $output $line
 
 puts $output "\n.control"
+# ngspice cuts trtol to 1 in a deck with XSPICE devices; the analog default of 7 gave the
+# trim sequence the same decisions in half the timepoints
+puts $output "set xtrtol=7"
 puts $output "save i(vload)"
 puts $output [format "tran 50n %.3fu" $time]
 

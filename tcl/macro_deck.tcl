@@ -46,7 +46,10 @@ cload iout 0 10p
     append text ".end\n"
 
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    # ngspice cuts trtol to 1 in a deck with XSPICE devices, which the logic's bridges are; the
+    # analog default of 7 gave the first 16 clocks of the trim sequence the same decisions and
+    # the sense node within 7 uV at each stop, in half the timepoints
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset xtrtol=7"
     close $handle
     set deck [file join $folder $name]
     set handle [open $deck w]
