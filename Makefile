@@ -64,14 +64,15 @@ signoff: all
 
 check: test signoff
 
-# the production trim of the whole macro at one corner, one mismatch sample unless SAMPLES
-# asks for more. signoff sim prints every figure of the bench, and its verdict on the rows
-# does not decide this job: it passes when each sample's own trim wrote a fuse map
-SAMPLES ?= 1
+# the production trim of the whole macro at one corner. signoff sim draws mismatch in two
+# samples at the least, so samples 1 and 2 run side by side, and SAMPLES asks for more, two at a time. It
+# prints every figure of the bench, and its verdict on the rows does not decide this job:
+# the job passes when each sample's own trim wrote a fuse map
+SAMPLES ?= 2
 CORNER ?= tt
 sequence: all
 	$(SIGNOFF) sim signoff/kautrim.toml trim_sequence --corner $(CORNER) --samples $(SAMPLES) \
-		--out $(BUILD)/sequence || true
+		-j 2 --out $(BUILD)/sequence || true
 	$(TCLSH) tcl/sequence_result.tcl $(BUILD)/sequence/spec/trim_sequence
 
 # outside CI: each block's shortest bench at the crossings, then the whole sequence at one of them
