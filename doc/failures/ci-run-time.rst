@@ -79,3 +79,28 @@ Fifth round: a host of any size
 The swap file moved out of the project's tree (failure note on planted faults rerunning the whole specification), so the planted faults now rerun only their rows, 213 s in the run of 19:24.
 
 The whole run of 19:24 on 2026-12-22 (commit e47d2c7, 8 cores, host-speed 6.8 s) took 3,292 s of wall time and 21,202 s of CPU. Its trim sequences took 1,564 to 1,642 s of CPU each and its model_agree transients 364 to 407 s, half of what the same benches took in the run of 04:58 that day at a host-speed figure of 8.2 s. The host was about a fifth faster, and the rest came with the mended cascode bias, comparator state and ladder, which were not examined one by one for their share. The sequences still hold about 9,600 s of the CPU and the DC runs about 4,600 s, so on two cores the run needs about three hours. signoff starts runs in the order of the rows, the locked file's first, so the DC runs of the first two locked rows start before the sequences. The order wanted is the sequence rows first, then model_agreement, then the DC rows, which only the lock's owner can give.
+
+Sixth round: the analog truncation tolerance and dc readbacks
+-------------------------------------------------------------
+
+ngspice lowers ``trtol`` from its default of 7 to 1 in every deck that holds XSPICE devices, and the logic's bridges and its d_cosim instance are such devices, so every whole-macro transient ran at a truncation tolerance seven times tighter than an analog deck's. An ``.option trtol`` has no effect there, which is why ``trtol=20`` changed nothing in an earlier trial. ngspice reads the control variable ``xtrtol`` in its place. Each of the following was run on this host on 2026-12-23 (host-speed figure 7.7 s at 01:48) outside signoff, on the deck, header and netlist of a trim_sequence run of tt sample 1, for the first 16 clocks after TRIM rose, with the tester's stop three quarters of a period after each rising edge:
+
+=====================================  ==========  ==========  ===========================================
+Setting                                Accepted    Newton      Sense node and decisions against the first
+                                       timepoints  iterations
+=====================================  ==========  ==========  ===========================================
+as landed (``trtol`` 1 in effect)      3,116       17,421      reference
+``tran`` step 100 ns in place of 50    3,099       18,692      within 86 uV, same decisions
+``.option trtol=20``                   3,116       17,421      identical
+``set xtrtol=3``                       2,001       11,467      within 66 uV, same decisions
+``set xtrtol=7``                       1,502       8,585       within 7.2 uV, same decisions
+=====================================  ==========  ==========  ===========================================
+
+One trim code moves the sense node by about 0.59 mV. The largest differences all fall at clock 9, where the first gain trial has just moved the sense node by 35 mV and it is still settling at the stop, 250 ns after the decision; at the other clocks they stay within 8.6 uV (3.6 uV with ``xtrtol`` 7). Of the points as landed, about 140 a clock lay within 10 ns after the two clock edges, where the clock gate, the kit buffers, the switch drivers and the latch switch one after another, and most of the rest between them, so a larger step cap does nothing.
+
+What went in:
+
+- ``set xtrtol=7`` in the trim sequence's start-up file and in the control block of the function, power, compliance and power_code decks. A function run at tt gave 0.1085, 0.0084 and 0.2911 against 0.1086, 0.0083 and 0.2911 (code walk, fuse cells and fuse gain), and a power run the same full-scale and code-0 power to five digits.
+- The trim sequence's readback on dc points. After DONE the transient stops, and the same sample is opened as a dc session of the core (placed first in both decks, so its mismatch draws are the same). The sequence's word drives the trim pins as the logic passes FUSE through, each segment code is steered as the logic decodes it, and the output current is read at IOUT 0.6 and 1.2 V, the same codes and the same arithmetic as the transient windows through FUSE read before. The dc search of the same sample runs in that session too. On tt sample 2 the word, the clock count and the differing fields came out the same, the cell spread 0.0722 against 0.0726 LSB, the word's INL 0.1558 against 0.1559 LSB and its DNL 0.1364 against 0.1368 LSB, the difference being the slow tail that the 1 us windows had not waited out. The FUSE path itself is read by the function bench's rows fuse_cells and fuse_gain.
+- model_agree reads its transistor side on the dc session that fits the model, with the boundary codes steered as the logic decodes them, in place of a transient of the whole macro through FUSE.
+- The power and compliance decks step up to 1 us between their edges. The compliance run at ss gave 4.0 against 4.1 nA. The function deck keeps its 50 ns step, because with 1 us its fuse reading at tt moved from 0.0083 to 0.0518 LSB.
