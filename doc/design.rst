@@ -66,6 +66,6 @@ Verification
 
 Every row of the specification and of the project's own configuration is held by ``signoff run signoff/kautrim.toml`` at tt, ss and ff, and the drawn array's own figures by ``signoff run signoff/kautrim_array.toml``. Every bench that holds the array simulates its extracted netlist. That netlist is Magic's flat extraction with wiring capacitance, less the 330 dummy units, whose every terminal is on VSS, and with the fingers of each cascode joined into one device of nf fingers as the schematic writes them (``tcl/extracted_netlist.tcl``). It holds the schematic's 2,067 devices against 2,634 in the raw extraction, so a run that holds the core carries 567 fewer device models, about 0.8 MB each. The dummies carry no current, and the joined fingers describe each cascode as the schematic does, with one mismatch draw for the whole device.
 
-Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the first stage's differential output. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. It then holds IOUT at 0.6 V and at 1.2 V through 100 Ohm, steps CODE through zero, each binary bit alone and each thermometer step, and takes from those 22 currents the cell spread and that word's own INL and DNL. Last it compares the word with the DC search of the same mismatch sample.
+Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the second stage's differential output, so that both stages' offsets count as they do in the macro. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. The word's readback is then made on DC points of the same mismatch sample, with the core placed first in both decks so that its draws are the same: the word drives the trim pins as the logic passes FUSE through, IOUT is held at 0.6 V and at 1.2 V through 100 Ohm, CODE steps through zero, each binary bit alone and each thermometer step as the logic decodes them, and the cell spread and that word's own INL and DNL come from those 22 currents. The same session then runs the DC search of that sample for the comparison of the words. The FUSE path of the logic is read by the function bench (rows fuse_cells and fuse_gain).
 
 The crossings of the specification's ranges that the three corners leave out are run outside CI by ``make crossings`` with ``crossings/kautrim_crossings.toml``, and the gain range is held at them in CI by the ``gain_crossing`` bench, which rewrites the model header to the kit's own files for each crossing. Their results, failures too, are recorded in the design notes under Crossings of the specification's ranges.

@@ -280,7 +280,9 @@ proc kautrim::dcbench::decide {session gain cell code} {
             error "dcbench: $node moved by [format %.3g $moved] V when the comparator's inputs were set"
         }
     }
-    set sign [last_value $session "v(xcore.xcomparator.prep) - v(xcore.xcomparator.pren)"]
+    # the decision is read after the second stage, so that its offset counts as it does in the
+    # macro; the latch's own offset still does not (design failure note on the sequence word)
+    set sign [last_value $session "v(xcore.xcomparator.secp) - v(xcore.xcomparator.secn)"]
     return [expr {$sign > 0 ? 1 : 0}]
 }
 
