@@ -56,11 +56,14 @@ let lsb = (final - zero) / 1023
 let outside = abs(sink - final) gt 0.5 * lsb
 let late = time * outside
 let settle_us = (vecmax(late) - 10.005u) * 1e6
+let outside_tenth = abs(sink - final) gt 0.1 * lsb
+let late_tenth = time * outside_tenth
+let settle_tenth_us = (vecmax(late_tenth) - 10.005u) * 1e6
 
 * largest excursion above the final value after the step
 let after = time gt 10.005u
 let overshoot_lsb = vecmax((sink - final) * after) / lsb
 let full_scale_ua = final * 1e6
-print settle_us overshoot_lsb full_scale_ua
+print settle_us settle_tenth_us overshoot_lsb full_scale_ua
 .endc
 .end

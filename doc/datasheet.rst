@@ -51,7 +51,7 @@ Pins
 Modes
 -----
 
-In normal mode (TRIM low) the trim logic is held in reset. CODE is decoded to the 21 steering switches, the word on FUSE sets the gain and cell trims, DUMP is tied to VDD, and the resistor string carries no current. The output follows a code change within the settling time given below. CLK may be stopped.
+In normal mode (TRIM low) the trim logic is held in reset. CODE is decoded to the 21 steering switches, the word on FUSE sets the gain and cell trims, DUMP is held near the level of IOUT by a follower from VDD whose gate is on VREF, and the resistor string carries no current. The output follows a code change within the settling time given below. CLK may be stopped.
 
 In trim mode (TRIM high) DUMP is switched to the sense resistor. The cell under test is steered to DUMP and every other cell and bit to IOUT, so only that cell flows through the sense resistor. The comparator compares the sense node with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The DAC changes state on rising edges of CLK, the comparator decides on the falling edge, and the logic samples the decision on the next rising edge, so every decision sees 500 ns of settling.
 
@@ -109,7 +109,7 @@ Integration
 -----------
 
 - **Supply.** VDD of 1.7 to 1.95 V. In normal mode the macro draws the output current plus its bias (see Electrical characteristics).
-- **IREF and VREF.** IREF sets the unit current through the trimmed mirror, and VREF with the on-macro string sets the trim target, so the trimmed output scales with VREF over the string's resistance. Both must be the same in production trim and in use. VREF is loaded only while TRIM is high.
+- **IREF and VREF.** IREF sets the unit current through the trimmed mirror, and VREF with the on-macro string sets the trim target, so the trimmed output scales with VREF over the string's resistance. Both must be the same in production trim and in use. VREF is loaded only while TRIM is high, but it must also be present in normal mode, where it sets the level of DUMP through a gate.
 - **Fuses.** The 65 bits of TRIM_WORD are blown as read when DONE is high and TRIM_ERR is low, and return on FUSE[64:0]. An unprogrammed fuse reads 0.
 - **Production procedure.** The Tcl package ``kautrim::production`` in ``tcl/`` drives the part through a tester interface: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word and TRIM_ERR, writes the fuse map, applies the word on FUSE and lowers TRIM. It fails after 100 clocks without DONE, rejects a word flagged by TRIM_ERR, and writes no map when a pin or the word cannot be read.
 - **Output.** IOUT must stay within 0.6 to 1.2 V. The benches load it with 2 kOhm to 1.0 V and 10 pF for settling.
@@ -218,7 +218,7 @@ The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), 
      - 0.1 LSB
      - 0.045 LSB
 
-The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is tied to VDD through a switch in normal mode. That current is the design's: the cells always conduct, and in normal mode the supply carries whatever IOUT does not. With code 0 held from power-up the supply draws the same current as at code 0 after full scale, within 0.0026 uA at every corner in the same run.
+The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is fed from VDD in normal mode. That current is the design's: the cells always conduct, and in normal mode the supply carries whatever IOUT does not. With code 0 held from power-up the supply draws the same current as at code 0 after full scale, within 0.0026 uA at every corner in the same run.
 
 Characteristic curves
 ---------------------
@@ -251,7 +251,7 @@ The trim sequence of tt sample 1 on transistors (trim_sequence, in the same CI r
 
 .. image:: plots/power_tt.png
 
-Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 20:22 to 20:25 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls from 0.323 mW at code 0 to 0.085 mW at code 1023, by 15 uW for every 64 codes, because the current of the cells that are off is dumped to VDD. That dump current is the design's. With code 0 held from power-up the supply draws what it draws at code 0 after full scale (power bench, within 0.0026 uA at every corner).
+Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 20:22 to 20:25 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls from 0.323 mW at code 0 to 0.085 mW at code 1023, by 15 uW for every 64 codes, because the current of the cells that are off is drawn from VDD through DUMP. That dump current is the design's. With code 0 held from power-up the supply draws what it draws at code 0 after full scale (power bench, within 0.0026 uA at every corner).
 
 Layout
 ------

@@ -25,14 +25,16 @@ Bias and gain trim
 
 ``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 112 + (31 - k) unit devices and whose output side holds 117 + k, so the gain (117 + k)/(143 - k) is one at code 13 and runs from 0.82 of it at code 0 to 1.32 at code 31 in geometric steps of 1.52 to 1.57 %. The range is placed off centre because the string's segment, and with it the trim target, moves further up at ss with low resistance and -40 C (21 %) than down at ff with high resistance and 125 C (17 %), while the unit current at mid gain sits about 3 % low at the cold end. Reset and a blank fuse word still select code 16, the middle of the range, which is 4.7 % above ratio one. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout.
 
-VCAS comes from twelve parallel stacks, each a diode of eight cascode fingers at 125 nA a finger over a long triode device that sets the unit drain voltage, and a 40 pF MIM capacitor holds the line. At a code step every cascode drain moves from DUMP to IOUT, and the charge that couples onto the 21 cascode gates pulls VCAS down. The capacitor keeps that dip near 3 mV, and the stacks restore it within about a microsecond, so the output settles from a full-scale step in 0.21 us at tt and 1.67 us at ff. A single stack of 1 uA left an overshoot of 1.1 LSB at tt that crept back over microseconds.
+VCAS comes from twelve parallel stacks, each a diode of eight cascode fingers at 125 nA a finger over a long triode device that sets the unit drain voltage, and a 40 pF MIM capacitor holds the line. At a code step every cascode drain moves from DUMP to IOUT, and the charge that couples onto the 21 cascode gates moves VCAS. The capacitor keeps that dip near 3 mV, and the stacks restore it within about a microsecond. A single stack of 1 uA left an overshoot of 1.1 LSB at tt that crept back over microseconds. The unit drains follow VCAS, and the array's wiring couples them onto the gate line, where 0.12 mV is one LSB at full scale, so the charge is kept small at its source as well: DUMP is held near the level of IOUT (see Trim reference), and a cascode drain moves by about 0.1 V or less when its cell is steered, not by 0.2 to 0.4 V.
 
 Trim reference
 --------------
 
-``kautrim_ladder`` is a string of 16 res_high_po segments of w=1.41 l=39.6 (about 9.4 kOhm each) from VREF, with tap 12 at 0.9 V, and a sense resistor of four identical segments from VREF to the sense node. In trim mode the string conducts and DUMP is switched to the sense node, so the cell under test sets the sense voltage to VREF minus four segments' drop. The comparator reads the sense node ahead of the switch. In normal mode DUMP is switched to VDD and the string and the sense resistor carry no current.
+``kautrim_ladder`` is a string of 16 res_high_po segments of w=1.41 l=39.6 (about 9.4 kOhm each) from VREF, with tap 12 at 0.9 V, and a sense resistor of four identical segments from VREF to the sense node. In trim mode the string conducts and DUMP is switched to the sense node, so the cell under test sets the sense voltage to VREF minus four segments' drop. The comparator reads the sense node ahead of the switch. In normal mode DUMP is held by a follower from VDD, and the string and the sense resistor carry no current.
 
-DUMP reaches VDD through two pfets in series (w=40 l=0.15 each, as low in resistance as one of w=20), and in trim mode a small nfet pulls the node between them to VSS. A single off pfet leaked from VDD into the dump and so into the sense node (0.48 uA at ff, 125 C and 1.95 V, 5.7 % of the cell), so the trim aimed every cell high when hot. With the node between them at VSS the lower pfet's gate sits about 1 V above both its terminals, and the upper pfet's leak goes to VSS. The ``sense_leak`` bench compares the sense resistor's current with the cell's own current at ff, 125 C.
+DUMP is fed from VDD through two pfets in series (w=40 l=0.15 each, as low in resistance as one of w=20), and in trim mode a small nfet pulls the node between them to VSS. A single off pfet leaked from VDD into the dump and so into the sense node (0.48 uA at ff, 125 C and 1.95 V, 5.7 % of the cell), so the trim aimed every cell high when hot. With the node between them at VSS the lower pfet's gate sits about 1 V above both its terminals, and the upper pfet's leak goes to VSS. The ``sense_leak`` bench compares the sense resistor's current with the cell's own current at ff, 125 C.
+
+Below the lower pfet a low-threshold nfet follower (w=640 l=0.5) with its gate on VREF holds DUMP at 0.58, 0.65 and 0.73 V at ss, tt and ff with every cell on it, near the 0.67 to 0.72 V that a cell's common node takes on the IOUT side at full scale into the regulator load. A switch steered to DUMP is then in triode, as one steered to IOUT is, so its common node barely moves at a code change and little charge reaches VCAS. With DUMP at VDD less the pfets' drop, the common node of a dumped cell sat at VDD less the switch's gate-source voltage (1.13 V at ff), and the 0.42 V fall at a full-scale step left the output 1.28 LSB high for a microsecond at ff. The follower's gate reaches VREF through a pfet and draws no current, so VREF is still loaded only in trim mode, but it must be present in normal mode. In trim mode a small nfet pulls that gate to VSS. A follower left on VREF in trim mode conducts weakly between the sense node and its own floating drain, and that charge held the sense node 0.10 LSB off 400 ns after a whole-unit trim step at tt (limit 0.0625 LSB).
 
 Comparator
 ----------

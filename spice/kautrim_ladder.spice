@@ -33,13 +33,22 @@ xsense4 sense3 sense vss sky130_fd_pr__res_high_po w=1.41 l=39.6
 xdump_n dump en sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump_p dump en_bar sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dump to vdd in normal mode
+* dump in normal mode
 * the node between the two pfets is pulled to vss in trim mode, so the lower one's gate sits 1 V above
 * both terminals and no off leak reaches the sense node. The upper one's leak (6.3 uA at ff, 125 C,
 * 1.95 V) goes to vss instead.
 xdump_vdd_upper dump_vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice as wide as a single device for the same drop, 21 mV at 128 uA at tt
-xdump_vdd dump en dump_vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdump_vdd dump_drain en dump_vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdump_vdd_clamp dump_vdd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks only the upper pfet's leak
+
+* dump level
+* the follower holds dump near the level of iout (0.58, 0.65 and 0.73 V at ss, tt and ff with every
+* cell on it), so a cascode drain hardly moves when its cell is steered across and no charge kicks vcas.
+* Its gate is pulled to vss in trim mode, because a follower left on vref trades charge between its
+* floating drain and the sense node and held the sense node 0.1 LSB off 400 ns after a trim step.
+xdump_follow dump_drain follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=644.64 ps=725.22 $ low threshold and weak inversion put dump as high as it goes below vref; l=0.5 spreads less over corners than l=0.15
+xfollow_pass follow_gate en vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no dc current, so vref is still loaded only in trim mode
+xfollow_off follow_gate en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
 cwire_dump dump vss 20f $ 200 um of met2 from the bus to the switches
