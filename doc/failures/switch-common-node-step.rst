@@ -13,7 +13,7 @@ The schematic array has none of that wiring, so the ff_high_hot crossing, which 
 Fix
 ---
 
-A low-threshold nfet follower (w=640 l=0.5) now sits in the ladder between the lower dump pfet and DUMP, with its gate on VREF. It holds DUMP near the level that IOUT takes in the application, 0.647 V at tt and 0.581 V at ss with every cell on it, so a switch steered to DUMP is in triode as well and C hardly moves when its cell is steered across. The follower's gate reaches VREF through a pfet and draws no current from it. Supply power does not change, because the dumped current still comes from VDD.
+A low-threshold nfet follower (w=640 l=0.5) now sits in the ladder between the lower dump pfet and DUMP, with its gate on VREF. It holds DUMP near the level that IOUT takes in the application, 0.647 V at tt, 0.581 V at ss and 0.729 V at ff with every cell on it, so a switch steered to DUMP is in triode as well and C hardly moves when its cell is steered across. The follower's gate reaches VREF through a pfet and draws no current from it. Supply power does not change, because the dumped current still comes from VDD.
 
 The first version left the follower's gate on VREF in trim mode as well, where its drain floats behind the two off pfets. With the sense node 0.3 V below the gate the follower conducts weakly, and the charge on its drain moved into the sense node after each trim step, so trim_cell at tt read 0.104 LSB 400 ns after the whole-unit step against 0.0625 (run of 02:23). A small nfet now pulls the follower's gate to VSS in trim mode, and trim_cell reads 0.0146 LSB (run of 02:25). The follower's source junction on the sense node sinks 4.4 nA at ff and 125 C, so sense_leak reads 0.053 % against 1 %.
 
@@ -33,4 +33,4 @@ ff              1.669                  2.544                  0.191             
 ff_high_hot     0.292                  1.977                  0.187                 0.557
 ==============  =====================  =====================  ====================  ====================
 
-The overshoot after the step fell from 0.45 to 0.00 LSB at tt, from 0.11 to 0.00 LSB at ss and from 1.28 to 0.01 LSB at ff. The follower's level moves with process and temperature by more than IOUT does, so C now rises at the step, by 0.081 V at tt and 0.112 V at ss for cell 0 (probe runs of the same bench at 02:06). At tt and ss the output therefore undershoots by 0.2 to 0.3 LSB and returns with the time constant of VCAS. That is why the time to 0.1 LSB at ss is longer than before, while every corner now reaches 0.5 LSB within 0.2 us. The bench's CPU time did not change (209 s at ff before, 200 s after, on a host shared with other runs).
+The overshoot after the step fell from 0.45 to 0.00 LSB at tt, from 0.11 to 0.00 LSB at ss and from 1.28 to 0.01 LSB at ff. The follower's level moves with process and temperature by more than IOUT does, so C now rises at the step by 0.081 V at tt, 0.112 V at ss and 0.003 V at ff for cell 0 (probe runs of the same bench at 02:06 and 02:42). At tt and ss the output therefore undershoots by 0.2 to 0.3 LSB and returns with the time constant of VCAS. That is why the time to 0.1 LSB at ss is longer than before, while every corner now reaches 0.5 LSB within 0.2 us. The bench's CPU time did not change (209 s at ff before, 200 s after, on a host shared with other runs).
