@@ -46,6 +46,9 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 reference_curre
 + word62 word63 word64 done trim_err vpwr 0 kautrim
 
 .control
+* ngspice cuts trtol to 1 in a deck with XSPICE devices, and the logic's bridges are such devices;
+* the analog default of 7 gave the trim sequence the same decisions in half the timepoints
+set xtrtol=7
 save i(vload)
 tran 5n 16u
 let sink = -i(vload)
