@@ -22,7 +22,7 @@ Pins
      - reference current, 8 uA nominal, sunk by the macro
    * - VREF
      - in
-     - trim string reference, 1.2 V nominal, loaded only in trim mode
+     - trim string reference, 1.2 V nominal; it must be present in normal mode too, where it sets the level of DUMP through a gate, and it is loaded only in trim mode
    * - CLK
      - in
      - 1 MHz, used only in trim mode
