@@ -97,7 +97,8 @@ records: model
 
 # outside CI: the datasheet's plots in doc/plots, from doc/records with a model_agree run folder
 # and from a settle and a trim_sequence run folder, for example
-# make plots SETTLE_RUN=build/runs/spec/settle/tt; each run folder is printed under its plot.
+# make plots SETTLE_RUN=build/runs/spec/settle/tt RUN_NAME="whole CI run of 03:40 on 2026-12-23, commit abc1234";
+# each plot names its bench, corner and sample and RUN_NAME, never the folder.
 # POWER_RUNS is the spec/power_code folder of a power-runs run
 PLOT_CORNER ?= tt
 POWER_CODES ?= 0,1,63,64,128,192,256,320,384,448,512,576,640,704,768,832,896,960,1023
@@ -106,7 +107,7 @@ POWER_CODES ?= 0,1,63,64,128,192,256,320,384,448,512,576,640,704,768,832,896,960
 plots:
 	$(TCLSH) doc/plots.tcl -corner $(PLOT_CORNER) $(if $(AGREE_RUN),-records doc/records -agree $(AGREE_RUN)) \
 		$(if $(SETTLE_RUN),-settle $(SETTLE_RUN)) $(if $(SEQUENCE_RUN),-sequence $(SEQUENCE_RUN)) \
-		$(if $(POWER_RUNS),-power $(POWER_RUNS))
+		$(if $(POWER_RUNS),-power $(POWER_RUNS)) $(if $(RUN_NAME),-run "$(RUN_NAME)")
 
 # outside CI: supply power at each of POWER_CODES, one run a code
 power-runs: all

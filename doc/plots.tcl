@@ -1,14 +1,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl plots.tcl]
 
-set usage "usage: tclsh doc/plots.tcl ?-corner tt? ?-records FOLDER -agree RUN? ?-settle RUN? ?-sequence RUN? ?-power FOLDER? ?-out FOLDER? ?-work FOLDER?"
+set usage "usage: tclsh doc/plots.tcl ?-corner tt? ?-records FOLDER -agree RUN? ?-settle RUN? ?-sequence RUN? ?-power FOLDER? ?-run NAME? ?-out FOLDER? ?-work FOLDER?"
 set options [dict create -corner tt -out [file join $root doc plots] -work [file join $root build plots]]
 if {[llength $argv] % 2} {
     puts stderr $usage
     exit 2
 }
 foreach {name value} $argv {
-    if {$name ni {-corner -records -agree -settle -sequence -power -out -work}} {
+    if {$name ni {-corner -records -agree -settle -sequence -power -run -out -work}} {
         puts stderr "plots: unknown option $name\n$usage"
         exit 2
     }
@@ -23,6 +23,29 @@ if {[dict size $sources] == 0} {
 if {[dict exists $sources -records] != [dict exists $sources -agree]} {
     puts stderr "plots: the linearity plot needs both -records and -agree"
     exit 2
+}
+
+# a run folder is named under its plot by the run that made it (for example "whole CI run of
+# 03:40 on 2026-12-23, commit abc1234"), never by its place on the machine that made it
+if {[dict size [dict filter $sources key -agree -settle -sequence -power]] > 0 && ![dict exists $options -run]} {
+    puts stderr "plots: a run folder needs -run, the name of the run that made it"
+    exit 2
+}
+
+proc run_source {bench folder} {
+    global options
+    set run [string map {_sample_ " sample "} [file tail $folder]]
+    return "from $bench, $run, [dict get $options -run]"
+}
+
+# a records file by its place in the project
+proc records_source {path} {
+    global root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        set path [string range $path [string length $root/] end]
+    }
+    return "from $path"
 }
 
 proc make {name text} {
@@ -69,19 +92,19 @@ proc model_plots {} {
     lassign [record linearity {code inl_before dnl_before inl_after dnl_after} {} {dnl_before dnl_after}] path table
     make linearity_$corner [kautrim::plots::linearity_script $table $boundary [output linearity_$corner] \
         "INL and DNL at $corner from the model, and the model_agree word on transistors ($kind)" \
-        "from $path and model_agree run $agree"]
+        "[records_source $path], [string range [run_source model_agree $agree] 5 end]"]
 
     lassign [record gradients {kind size_mv inl_before inl_after} kind] path table
     make gradients_$corner [kautrim::plots::gradient_script $table [output gradients_$corner] \
-        "INL against process gradient at $corner, model" "from $path"]
+        "INL against process gradient at $corner, model" [records_source $path]]
 
     lassign [record montecarlo {sample inl_before inl_after}] path table
     make montecarlo_$corner [kautrim::plots::montecarlo_script $table [output montecarlo_$corner] \
-        "INL over [llength [dict get $table sample]] mismatch samples at $corner, model" "from $path"]
+        "INL over [llength [dict get $table sample]] mismatch samples at $corner, model" [records_source $path]]
 
     lassign [record inl_vs_iout {volts inl_after}] path table
     make inl_vs_iout_$corner [kautrim::plots::iout_script $table [output inl_vs_iout_$corner] \
-        "INL after trim against output voltage at $corner, model" "from $path"]
+        "INL after trim against output voltage at $corner, model" [records_source $path]]
 }
 
 # code 0 to 1023 into the feedback load
@@ -95,7 +118,7 @@ proc settle_plot {} {
     make settle_$corner [kautrim::plots::settle_script [dict get $waveform time] [dict get $waveform sink] $step \
         [output settle_$corner] \
         "Settling from code 0 to 1023 into 2 kOhm and 10 pF at $corner, transistors ($kind)" \
-        "from settle run $run"]
+        [run_source settle $run]]
 }
 
 # production trim of the whole macro
@@ -108,7 +131,7 @@ proc sequence_plot {} {
         [kautrim::plots::read_table [file join $run sequence_waveform.txt] $names] $names]
     make sequence_$corner [kautrim::plots::sequence_script [dict get $waveform time] [dict get $waveform sense] \
         [dict get $waveform cmp] [dict get $waveform done] [supply $run] [output sequence_$corner] \
-        "Trim sequence at $corner, transistors ($kind)" "from trim_sequence run $run"]
+        "Trim sequence at $corner, transistors ($kind)" [run_source trim_sequence $run]]
 }
 
 # supply power of one power_code run a code
@@ -121,7 +144,7 @@ proc power_plot {} {
     set kind [kautrim::plots::netlist_kind $first]
     make power_$corner [kautrim::plots::power_script $rows [output power_$corner] \
         "Supply power in normal mode against code at $corner, transistors ($kind)" \
-        "from power_code runs in $folder"]
+        "from power_code, one run a code, [dict get $options -run]"]
 }
 
 foreach {option command} {-records model_plots -settle settle_plot -sequence sequence_plot -power power_plot} {

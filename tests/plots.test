@@ -289,8 +289,12 @@ test driver-pair {records without a model_agree run fail} -body {
 } -match glob -result {1 {plots: the linearity plot needs both*}}
 
 test driver-missing {a run folder that is not there fails} -body {
-    driver -settle [file join $work absent tt] -out [file join $work png] -work [file join $work gp]
+    driver -settle [file join $work absent tt] -run "test run" -out [file join $work png] -work [file join $work gp]
 } -match glob -result {1 {plots: run_folder: * is not a folder}}
+
+test driver-unnamed {a run folder without the name of its run fails} -body {
+    driver -settle [file join $work absent tt] -out [file join $work png] -work [file join $work gp]
+} -match glob -result {1 {plots: a run folder needs -run*}}
 
 test driver-settle {a settle run folder gives its plot} -constraints gnuplot -body {
     set run [file join $work settle tt]
@@ -303,9 +307,13 @@ test driver-settle {a settle run folder gives its plot} -constraints gnuplot -bo
         append rows [format "%.6e %.6e\n" $time $sink]
     }
     write_case settle/tt/sink.txt $rows
-    lassign [driver -settle $run -out [file join $work png] -work [file join $work gp]] code message
-    list $code $message [file exists [file join $work png settle_tt.png]]
-} -match glob -result {0 {plots: */settle_tt.png} 1}
+    lassign [driver -settle $run -run "whole CI run of 03:40, commit abc1234" -out [file join $work png] -work [file join $work gp]] code message
+    set channel [open [file join $work gp settle_tt.gp]]
+    set script [read $channel]
+    close $channel
+    list $code $message [file exists [file join $work png settle_tt.png]] \
+        [string match "*from settle, tt, whole CI run of 03:40, commit abc1234*" $script] [string match "*[file join $work settle tt]*" $script]
+} -match glob -result {0 {plots: */settle_tt.png} 1 1 0}
 
 file delete -force $work
 # power_code runs
