@@ -202,3 +202,38 @@ The findings that the drawn array, the model and the crossings had left open wer
      - medium
      - ``.ci/run`` prints the cores, the memory and a host-speed figure and chooses the simulations at a time from them, and prints the run's CPU time and peak memory. The CPU time itself is not cut yet, and the locked rows' order starts the DC searches before the longest runs.
      - The whole ``.ci/run``, with its times in the README; ``ci_time`` in ``signoff/pending``.
+
+Review of the decision noise, the settling tail and the run time
+----------------------------------------------------------------
+
+The comparator's noise budget, the settling at the fast corner, the main command and the CPU time of the whole sign-off were read again before the comparator and the ladder are drawn. Findings N1 to N5 and U1 are the result. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N3
+     - At ff (1.95 V, 125 C) the code 0 to 1023 step settled to 0.5 LSB in 1.669 us with an overshoot of 1.28 LSB. A switch steered to DUMP, which sat at VDD, held its common node at VDD less its gate-source voltage, so at the step every common node fell by about 0.42 V. The charge moved VCAS and the unit drains, which the extracted array couples onto VG with 3.8 pF, and VG stood 0.18 mV high for about a microsecond.
+     - high
+     - A low-threshold follower (w=640 l=0.5) from VDD, with its gate on VREF in normal mode and on VSS in trim mode, holds DUMP at 0.58 to 0.73 V near the level of IOUT, so both switch sides are in triode. The step settles to 0.5 LSB in 0.174, 0.163, 0.191 and 0.187 us at tt, ss, ff and ff_high_hot, and to 0.1 LSB in 1.10, 1.15, 0.46 and 0.56 us. The tail to 0.1 LSB at tt and ss is VCAS recovering from the 0.08 to 0.11 V that the common node still moves there, and is not mended. VREF must now be present in normal mode, though it carries no current there.
+     - ``settle`` (rows ``settle_slow``, ``settle_typical``, ``settle_fast``, and ``settle_crossing`` in the crossings' configuration), which prints ``settle_tenth_us`` beside ``settle_us``; ``trim_cell`` and ``sense_leak`` for the follower in trim mode.
+   * - N4
+     - The DC search decided on the first stage's sign, the sequence on the whole comparator, so in the CI run of 19:24 on 2026-12-22 their words differed in up to 5 fields a sample.
+     - low
+     - The DC search now decides on the second stage's sign, which counts both stages' offsets. On tt sample 2, with the comparator as it was before N1 and N2 were mended, the differing fields fell from 2 to 1 in a DC search run outside signoff. The latch's own offset is still left out, because a transient of the core to measure it would cost about as much as the search, and a comparator alone in its own deck draws other mismatch than the one in the core. The row stays listed with its figures.
+     - ``trim_sequence`` (row ``sequence_word``).
+   * - N5
+     - The whole sign-off took 24,689 to 26,118 s of CPU on eight cores, so a host with two cores would need more than CI's 120 minutes.
+     - high
+     - ngspice cuts the truncation tolerance to a seventh in every deck that holds XSPICE devices, and the whole-macro transients now run at the analog default again, which halves the trim sequence's timepoints with the same decisions. The trim sequence's readback and model_agree's transistor side are read on DC points of the same sample, and the power and compliance benches step up to 1 us between their edges. ``.ci/run`` prints each bench's CPU.
+     - The whole ``.ci/run``, with its table of CPU by bench in the README; the run-time failure note, sixth round.
+   * - U1
+     - ``make sequence`` failed with exit 1 after a trim that had succeeded, because a pending row missed, and left the word and the fuse map only in the run folders.
+     - medium
+     - The job passes when every sample's own trim finished with DONE within 100 clocks, TRIM_ERR low and a fuse map written, and prints each sample's clock count, word and fuse map path. signoff draws mismatch in two samples at the least, so it runs samples 1 and 2 side by side.
+     - ``tests/production.test`` (``run_result``); ``make sequence``.
