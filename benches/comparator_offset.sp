@@ -85,6 +85,8 @@ let latch_offset_mv = (threshold - preamp_offset) * 1e3
 print preamp_offset_mv input_offset_mv latch_offset_mv
 
 * input-referred noise at the latch input, gain taken at 1 khz
+* the comparator and the string alone; the noise at the decision, with the cell under test and the
+* settled fraction at the falling edge, is comparator_decision's (row comparator_noise)
 delete all
 alter vdifference dc = $&preamp_offset
 alter @vprobe[acmag] = 1

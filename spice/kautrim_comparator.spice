@@ -10,13 +10,16 @@ xnorna latch_clk clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xnornb latch_clk en_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * first stage
-xinp pren inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2, 0.6 mV pair sigma
-xinn prep inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloadn vdd pren vss sky130_fd_pr__res_high_po w=1 l=245 $ 80k, gain about 9 at 5 uA
-xloadp vdd prep vss sky130_fd_pr__res_high_po w=1 l=245
-xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ with the second stage gates, sets the noise band
-xfiltp prep vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xtail tail vbn tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times the vbn diode, 10 uA
+* wide and short for gm at the same area, so the same offset and flicker noise and input capacitance
+xinp pren inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 40 um2, 0.6 mV pair sigma
+xinn prep inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 15 uA a side lowers the pair's thermal noise against 5 uA, and a third of the load keeps the output
+* level. The noise at the decision is estimated by benches/comparator_decision.sp.
+xloadn vdd pren vss sky130_fd_pr__res_high_po w=1 l=82 $ 27k
+xloadp vdd prep vss sky130_fd_pr__res_high_po w=1 l=82
+xfiltn pren vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ with the second stage gates, sets the noise band
+xfiltp prep vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xtail tail vbn tail_en vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ thirty times the vbn diode, 30 uA
 xtailen tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
@@ -25,24 +28,34 @@ xsecondp secn prep second_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.
 xsecondn secp pren second_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsecondloadn vdd secn vss sky130_fd_pr__res_high_po w=1 l=245
 xsecondloadp vdd secp vss sky130_fd_pr__res_high_po w=1 l=245
-xsecondfiltn secn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ second pole, cuts this stage's own noise
-xsecondfiltp secp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xsecondfiltn secn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ second pole, cuts this stage's own noise
+xsecondfiltp secp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsecondtail second_tail vbn second_tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsecondtailen second_tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* first stage reset after each rising clk edge
-* the outputs are shorted until the sense node has settled from a whole-cell step, because the stage
-* would otherwise still be recovering from limiting at the falling edge. The rc tracks the stage load.
-xdelayres clk clk_slow vss sky130_fd_pr__res_high_po w=0.5 l=500 $ 270 ns at tt, 340 ns at ss
-xdelaycap clk_slow vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xdelayreset clk_slow latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslowp slow_bar clk_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its input ramps slowly
-xslown slow_bar clk_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset of both stages after each rising clk edge
+* the outputs are shorted from each rising edge until a ramp, precharged to vdd while clk is low and
+* discharged by one vbn diode's current (1 uA, mirrored from iref) from a mim capacitor, crosses the
+* threshold of a long inverter. No resistor sets the release, so it does not come later with the
+* resistor corner or with temperature: 110 to 145 ns after the edge at the corners and crossings,
+* where the resistor-capacitor delay before it gave 206 to 383 ns. The sense node is within 0.05 mV
+* at ss by then; at the fast hot crossings with high resistance it is still 3 to 5 mV away, which
+* the first stage carries linearly. The second stage is shorted too, so that it does not hold the
+* limiting of the clock before across the release.
+xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrampup ramp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while clk is low
+xrampsw ramp clk ramp_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no current while clk is low
+xrampsink ramp_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn diode, 1 uA
+xrampinvp ramp_bar ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its input ramps slowly
+xrampinvn ramp_bar ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslowp slow_bar ramp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslown slow_bar ramp_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamppa clamp_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclamppb clamp_bar slow_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclampna clamp_bar clk clamp_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclampnb clamp_mid slow_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclamp prep clamp_bar pren vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclampsecond secp clamp_bar secn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * strongarm latch
 * pair and cross-coupled devices are long, so their own offset stays under 10 mV ahead of a gain of about 75
