@@ -34,22 +34,30 @@ xsecondtail second_tail vbn second_tail_en vss sky130_fd_pr__nfet_01v8 w=20 l=2 
 xsecondtailen second_tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset of both stages after each rising clk edge
-* the outputs are shorted from each rising edge until a ramp, precharged to vdd while clk is low and
-* discharged by one vbn diode's current (1 uA, mirrored from iref) from a mim capacitor, crosses the
-* threshold of a long inverter. No resistor sets the release, so it does not come later with the
-* resistor corner or with temperature: 110 to 145 ns after the edge at the corners and crossings,
-* where the resistor-capacitor delay before it gave 206 to 383 ns. The sense node is within 0.05 mV
-* at ss by then; at the fast hot crossings with high resistance it is still 3 to 5 mV away, which
-* the first stage carries linearly. The second stage is shorted too, so that it does not hold the
-* limiting of the clock before across the release.
-xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrampup ramp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while clk is low
-xrampsw ramp clk ramp_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no current while clk is low
-xrampsink ramp_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn diode, 1 uA
+* the outputs are shorted from each rising edge until a ramp, held at vss while clk is low and
+* charged by one vbn diode's current (1 uA, mirrored from iref through a pmos pair) into a mim
+* capacitor, crosses the threshold of a long inverter. No resistor sets the release, so it does not
+* come later with the resistor corner or with temperature: 112 to 143 ns after the edge at the
+* corners and crossings, where the resistor-capacitor delay before it gave 206 to 383 ns. The sense
+* node is within 0.01 mV at ss by then; at the fast hot crossings with high resistance it is still
+* 3 to 5 mV away, which the first stage carries linearly. The second stage is shorted too, so that
+* it does not hold the limiting of the clock before across the release.
+* the vbn device's drain sits on the pmos diode and never swings: a vbn device that discharged the
+* ramp itself kicked vbn every clock, and through the bias the gate line, so that the sense node
+* drifted by 0.08 mV in the last 100 ns before each decision at ss.
+xrampsink ramp_mirror vbn ramp_sink_en vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn diode, 1 uA
+xrampsinken ramp_sink_en en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrampdiode ramp_mirror ramp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrampsource ramp ramp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrampreset ramp latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while clk is low
+xrampoff ramp en_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and while en is low
 xrampinvp ramp_bar ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its input ramps slowly
 xrampinvn ramp_bar ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslowp slow_bar ramp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xslown slow_bar ramp_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrampbufp ramp_buf ramp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrampbufn ramp_buf ramp_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslowp slow_bar ramp_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslown slow_bar ramp_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamppa clamp_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclamppb clamp_bar slow_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclampna clamp_bar clk clamp_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -38,7 +38,9 @@ The sense node had settled long before those releases: 1 mV from its final value
 Fix
 ---
 
-The release is now set by a ramp: a 7 x 7 um MIM capacitor, precharged to VDD while CLK is low, is discharged from the rising edge by one VBN diode's current (1 uA, mirrored from IREF), and a long inverter turns the clamp off where the ramp crosses its threshold. No resistor is in the delay; it moves with the MIM corner (11.5 %), with VDD through the inverter's threshold, and with IREF. The second stage is shorted with the first, because with larger second-stage capacitors it held the limiting of the clock before across the release (a residue of up to 830 uV at the crossings in one trial, variant vE below). At DC the short is open at either clock level, as before.
+The release is now set by a ramp: an 8.5 x 8.5 um MIM capacitor, held at VSS while CLK is low, is charged from the rising edge by one VBN diode's current (1 uA, mirrored from IREF through a PMOS pair), and a long inverter turns the clamp off where the ramp crosses its threshold. No resistor is in the delay; it moves with the MIM corner (11.5 %), with VDD through the inverter's threshold, and with IREF. The second stage is shorted with the first, because with larger second-stage capacitors it held the limiting of the clock before across the release (a residue of up to 830 uV at the crossings in one trial, variant vE below). At DC the short is open at either clock level, as before, and with EN low the ramp is held at VSS.
+
+A first version discharged the ramp, precharged to VDD, through an NMOS on VBN. Its drain swung by VDD every clock and kicked VBN through the gate-drain capacitance, and through the bias the array's gate line: on the core at ss (``comparator`` deck, each decision's tap and sense read 100 ns and 1 ns before the falling edge) the input difference drifted by 77 to 112 uV in the last 100 ns before every decision, against 0 to 7 uV with the RC release. With the NMOS on VBN isolated by an ideal buffer the drift fell to 2 uV, with the input pair back at w=20 l=2 it stayed at 84 to 130 uV. The VBN device now sinks into the PMOS diode, whose drain does not swing, and the drift is 0 to 2 uV again (16 uV after a whole-cell step, 7 uV with the RC release). The decision bench did not see this, because its VBN is a diode of its own.
 
 With the final comparator (``spice/kautrim_comparator.spice``; ``signoff sim signoff/kautrim.toml comparator_decision --corner tt,ss,ff`` and ``signoff sim crossings/kautrim_crossings.toml comparator_decision``):
 
@@ -53,34 +55,34 @@ With the final comparator (``spice/kautrim_comparator.spice``; ``signoff sim sig
    * - tt
      - 122 ns
      - 2.1 mV
-     - 95.8 %
+     - 96.0 %
      - -27 uV
    * - ss
-     - 143 ns
-     - 0.03 mV
-     - 90.8 %
-     - +5 uV
+     - 141 ns
+     - 0.003 mV
+     - 91.1 %
+     - +4 uV
    * - ff
-     - 111 ns
-     - 3.0 mV
-     - 98.3 %
-     - -16 uV
+     - 112 ns
+     - 2.8 mV
+     - 98.6 %
+     - -17 uV
    * - ss_low_cold
-     - 111 ns
-     - 0.01 mV
-     - 99.2 %
-     - +3 uV
+     - 112 ns
+     - 0.03 mV
+     - 99.3 %
+     - +2 uV
    * - ff_high_hot_low_supply
-     - 127 ns
-     - 5.3 mV
-     - 88.0 %
-     - -218 uV
+     - 130 ns
+     - 4.8 mV
+     - 88.2 %
+     - -199 uV
    * - ff_high_hot
-     - 144 ns
+     - 143 ns
      - 3.5 mV
-     - 86.2 %
-     - -161 uV
+     - 86.8 %
+     - -158 uV
 
-At ss the sense node is within 0.03 mV at the release, and the stage never limits: the largest error at the release, 5.3 mV at the fast hot crossing with 1.7 V, is about 43 mV at the first stage's output (gain 8.1 there), where its full swing is 0.8 V, and well inside the pair's linear range at its input. The cost is the last column. The release now comes before the sense node has settled at the fast hot crossings with high resistance, where the sense node is slowest, and the stage carries the rest of the step linearly, so the first decision after a whole-cell step reads up to 0.22 mV low there (it was 6 uV with the RC release). In the trim sequence no decision follows a whole-cell step: the steering moves the dump from one cell to the next on the same edge, so the sense node steps by the difference of two cells, at most about one LSB (4.7 mV), and a trim bit steps it by 2.35 mV or less, which leave about 3 uV. A later release takes the residue down and the noise at the decision up (release 7.5 x 7.5 um, variant w8: 100 uV of residue and 105 uV of noise at ff_high_hot), and a release taken from the PMOS threshold moved with temperature from 72 to 182 ns (variant x9). Both were dropped.
+At ss the sense node is within 0.003 mV at the release, and the stage never limits: the largest error at the release, 4.8 mV at the fast hot crossing with 1.7 V, is about 40 mV at the first stage's output (gain 8.1 there), where its full swing is 0.8 V, and well inside the pair's linear range at its input. The cost is the last column. The release now comes before the sense node has settled at the fast hot crossings with high resistance, where the sense node is slowest, and the stage carries the rest of the step linearly, so the first decision after a whole-cell step reads up to 0.2 mV low there (it was 6 uV with the RC release). In the trim sequence no decision follows a whole-cell step: the steering moves the dump from one cell to the next on the same edge, so the sense node steps by the difference of two cells, at most about one LSB (4.7 mV), and a trim bit steps it by 2.35 mV or less, which leave about 3 uV. On the core at ss (``comparator``, row ``comparator_resolve``: no wrong decision) the first stage's output at the +0.3 mV decision right after a whole-cell step was 2.67 mV against 3.77 to 3.94 mV at the other decisions of 0.3 mV, so about 0.1 mV of the step was left there; the decision bench gives 4 uV at ss because its gate line is an ideal source, while in the core the step also moves the gate line through the cell's unit drains and the line recovers over microseconds. With the RC release the same decisions gave 3.13 against 3.19 to 3.31 mV. A later release takes the residue down and the noise at the decision up (variant w8, released 126 to 163 ns: 100 uV of residue and 105 uV of noise at ff_high_hot), and a release taken from the PMOS threshold moved with temperature from 72 to 182 ns (variant x9). Both were dropped.
 
 The run folder of the variants is ``/work/runs/comparator/dev`` (one table per variant, ``*.tab``).
