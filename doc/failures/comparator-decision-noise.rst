@@ -59,7 +59,7 @@ All with a ramp release as in the note on the reset release (attempts 1 to 3 wit
 1. Release alone mended (ramp 9 x 9 um, released 172 to 227 ns): 98.7, 92.9, 117.6, 93.3, 117.2 and 121.5 uV. The band was unchanged, so ff stayed where it was.
 2. First stage at twice the current with half the load, first-stage capacitors 30 x 30 um and second-stage 20 x 20 um, released 141 to 183 ns (variant vC): 87.0, 82.8, 101.2, 81.0, 105.1 and 108.5 uV, with up to 194 uV of the whole-cell step left at the decision at the crossings, because the second stage still held the clock before's limiting across the release. Twice the current alone lowered the pair's part from 57.8 to 51.1 uV at ff.
 3. Second stage shorted with the first and the release at 7 x 7 um (111 to 143 ns, variant w3): 85.4, 79.6, 100.3, 80.5, 100.9 and 102.6 uV.
-4. (final) The input pair at the same area, w=80 l=0.5 in place of w=20 l=2, which puts it deeper into weak inversion and raises its gm at the same input capacitance and flicker area, and the first stage at 15 uA a side (tail w=60 from VBN, loads of 27 kOhm, w=1 l=82, filter capacitors 37 x 37 um), second stage as before with 20 x 20 um capacitors, the ramp charged through a PMOS mirror (8.5 x 8.5 um, released 112 to 143 ns): 82.2, 77.5, 95.0, 77.8, 97.3 and 98.5 uV. The pair's part at ff is 34.1 uV of 93.6 uV stationary.
+4. (final) The input pair at the same area, w=80 l=0.5 in place of w=20 l=2, which puts it deeper into weak inversion and raises its gm at the same input capacitance and flicker area, and the first stage at 15 uA a side (tail w=60 from VBN, loads of 27 kOhm, w=1 l=82, filter capacitors 37 x 37 um), second stage's pair and loads as before with 20 x 20 um capacitors (16 x 16 um before), the ramp charged through a PMOS mirror (8.5 x 8.5 um, released 112 to 143 ns): 82.2, 77.5, 95.0, 77.8, 97.3 and 98.5 uV. The pair's part at ff is 34.1 uV of 93.6 uV stationary.
 
 Also tried and dropped: the input pair at twice the area (w=40 l=2, variant w5), which met 98.5 uV everywhere but slowed the sense node, so it was 0.6 mV from its final value at the release at ss and the whole-cell step left 487 uV at the decision at the fast hot crossing.
 
