@@ -217,6 +217,16 @@ The comparator's noise budget, the settling at the fast corner, the main command
      - Severity
      - Fix
      - Test or run
+   * - N1
+     - The noise row read the comparator alone with the string's resistance at its inputs (84.8 uV at ff) and left out the cell under test, whose noise flows through the 37.6 kOhm sense resistor (46 against 25 nV/sqrt(Hz) at the sense node at 100 kHz, tt), and it took the stationary noise as the noise at the decision. On the whole trim-mode path, over the fraction of the settled signal at the latch input at the falling edge, the noise at the decision was 105 uV at tt, 121 uV at ss, 119 uV at ff and 225 uV at the fast hot crossing with high resistance and 1.7 V.
+     - medium
+     - ``benches/comparator_decision.sp`` runs one .noise of the trim-mode path (a 64-unit cell of two series 0.7/16.8 um devices a unit, each its own instance, under its cascode and switch, the dump bus, ``kautrim_ladder`` and the comparator) and divides it by the settled fraction from a transient of the same path after a whole-cell step; the row ``comparator_noise`` reads it. The first-stage pair is w=80 l=0.5 at the former area and 15 uA a side with 27 kOhm loads and 37 x 37 um capacitors, and both stages are shorted until the release of N2: 82 uV at tt, 77 uV at ss, 95 uV at ff and 78 to 98 uV at the crossings.
+     - ``comparator_decision`` (row ``comparator_noise`` at tt, ss and ff; row ``comparator_noise_crossing`` in ``crossings/kautrim_crossings.toml``); ``comparator_offset`` (rows ``comparator_latch_offset`` and ``comparator_input_offset``); failure note on the comparator noise without the cell under test.
+   * - N2
+     - The first stage's reset ended when an RC delay of res_high_po and MIM ran out, which comes later where the resistor is high and hot, where the stage's own poles are slowest too: 383 ns after the rising edge at ff, high resistance, 125 C and 1.7 V (269 ns at tt, 339 ns at ss), so the latch input held 46 % of its settled value at the falling edge (69 % at ss).
+     - high
+     - The release comes from an 8.5 x 8.5 um MIM capacitor, held at VSS while CLK is low and charged by one VBN diode's current (1 uA from IREF) through a PMOS mirror, so that no VBN device's drain swings, through a long inverter, and the second stage is shorted with the first: release 112 to 143 ns after the edge and 87 to 99 % of the settled signal at the falling edge at the corners and crossings. At ss the sense node is within 0.003 mV at the release; at the fast hot crossings with high resistance it is 3 to 5 mV away, so the first decision after a whole-cell step reads up to 0.2 mV low there, a step that the trim sequence never makes.
+     - ``comparator_decision`` prints ``release_ns``, ``settled_fraction_pct`` and ``step_residue_uv`` at the corners and the crossings; ``comparator`` (row ``comparator_resolve``, ss); ``trim_cell`` (row ``trim_cell_settle``); failure note on the reset release.
    * - N3
      - At ff (1.95 V, 125 C) the code 0 to 1023 step settled to 0.5 LSB in 1.669 us with an overshoot of 1.28 LSB. A switch steered to DUMP, which sat at VDD, held its common node at VDD less its gate-source voltage, so at the step every common node fell by about 0.42 V. The charge moved VCAS and the unit drains, which the extracted array couples onto VG with 3.8 pF, and VG stood 0.18 mV high for about a microsecond.
      - high
