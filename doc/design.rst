@@ -59,7 +59,7 @@ where a cell's current is its current at trim code 0 plus the piece of each trim
 
 The parameters come from block runs on the analog core at the corner and mismatch sample being judged (``tcl/model_fit.tcl``). The core's DC session steers every segment to IOUT at gain code 19 and the cell codes 1, 14, 3, 12, 6, 9, 2, 13, 4, 11, 7, 8, 5, 10 and 0, so that every trim bit is set in some cells and clear in others, and reads each segment's current at its switch with IOUT at 0.6 and 1.2 V. Four more words toggle one trim bit in every cell, which gives each cell's four pieces, and one more raises the gain by a code, which gives r from the sum of the cells. Each current and conductance is the line through the two IOUT voltages.
 
-``benches/model_agree.tcl`` compares the model with the transistors at the thermometer boundaries. The compiled model is swept over all 1,024 codes in ngspice with the fitting word on its FUSE pins. The transistor side is the whole macro with its logic, the same word applied through FUSE, stepped through codes 0, 64k - 1 and 64k and 1023 with IOUT held at 0.6 and then 1.2 V through 100 Ohm, and each code read after 1 us. A code more than one step from the code before it is read after 3 us, because after a step that turns the binary bits on the output creeps back with a time constant of about 1.4 us at tt, by an amount that grows with the output current (7.4 nA between 1 and 2 us after code 960 to 1023 in a run of tt sample 1). Both sides take their end-point INL at those codes, and the figure is the largest difference.
+``benches/model_agree.tcl`` compares the model with the transistors at the thermometer boundaries. The compiled model is swept over all 1,024 codes in ngspice with the fitting word on its FUSE pins. The transistor side is the analog core of the same mismatch sample on DC points, in the session that fits the model: the same word drives the trim pins as the logic passes FUSE through, and codes 0, 64k - 1, 64k and 1023 are steered as the logic decodes them, with IOUT held at 0.6 and then 1.2 V through 100 Ohm, and the output current is read at each. It is read at the output, not summed from the segment currents that the fit takes at the switches, so superposition, the zero-code current and the output conductance of every segment are all tested. Both sides take their end-point INL at those codes, and the figure is the largest difference. The code walk of the whole macro with its logic, which reads the settled output a fixed time after each code, is the function bench's, and its rows fuse_cells and fuse_gain read the FUSE path.
 
 ``benches/model_trim.tcl`` fits the same model and runs the macro's search on it, with the comparator replaced by a comparison of the model's cell current with a target halfway between the mean cells at trim codes 8 and 9. It sweeps every code with the blank word and the found word and gives the model's INL and DNL before and after that trim. ``make records`` takes the fitted parameters of each corner (``doc/records/model_parameters_*.txt``) and adds threshold gradients and random unit mismatch to them through the unit coordinates of ``layout/kautrim_array.tcl``. A unit's current is scaled by 1 - (gm/Id) dVt with gm/Id = 8.33 /V, each cell by the mean of its 63 units, its trim bit 3 by its 64th unit and each bit by its own units, while the three smaller trim pieces, which lie in ``kautrim_trim`` outside the array, get mismatch alone. The records are written to ``doc/records`` with the command, seed and parameters that made them.
 
