@@ -1,6 +1,10 @@
-# samples every 5 s until killed: the peak of memory in use (kB) into PEAK, and one line
-# "pid command ticks folder" for each simulator and layout tool into SAMPLES
-lassign $argv samples_path peak_path
+# samples every 5 s until killed, or COUNT times: the peak of memory in use (kB) into PEAK,
+# and one line "pid command ticks folder" for each simulator and layout tool into SAMPLES
+if {$argc < 2 || $argc > 3} {
+    puts stderr "usage: tclsh tcl/ci_sampler.tcl SAMPLES PEAK ?COUNT?"
+    exit 2
+}
+lassign $argv samples_path peak_path count
 set wanted {ngspice magic* klayout netgen* openroad yosys* iverilog vvp openvaf}
 
 proc read_file {path} {
@@ -12,7 +16,7 @@ proc read_file {path} {
 
 set peak 0
 set samples [open $samples_path a]
-while 1 {
+while {$count eq "" || [incr count -1] >= 0} {
     set meminfo [read_file /proc/meminfo]
     if {[regexp {MemTotal:\s+(\d+)} $meminfo -> total] && [regexp {MemAvailable:\s+(\d+)} $meminfo -> available]} {
         set used [expr {$total - $available}]
@@ -42,5 +46,8 @@ while 1 {
         }
     }
     flush $samples
-    after 5000
+    if {$count eq "" || $count > 0} {
+        after 5000
+    }
 }
+close $samples

@@ -50,4 +50,22 @@ test ticks {ticks per second of zero fails} -body {
     kautrim::cputable::read_samples [samples "1 ngspice 1 /c\n"] 0
 } -returnCodes error -match glob -result {cputable: ticks per second must be above zero*}
 
+# the sampler that writes those samples
+
+set sampler [file join $here .. tcl ci_sampler.tcl]
+
+test sampler-once {one sample writes a peak of memory in use and a samples file} -body {
+    set samples [makeFile "" sampler_samples.txt]
+    set peak [makeFile "" sampler_peak.txt]
+    exec [info nameofexecutable] $sampler $samples $peak 1
+    set channel [open $peak]
+    set used [string trim [read $channel]]
+    close $channel
+    list [string is integer -strict $used] [expr {$used > 0}] [file exists $samples]
+} -result {1 1 1}
+
+test sampler-usage {the sampler without its files fails} -body {
+    exec [info nameofexecutable] $sampler
+} -returnCodes error -match glob -result {usage: tclsh tcl/ci_sampler.tcl*}
+
 cleanupTests
