@@ -45,4 +45,5 @@ foreach volts $volts_list model $model_inl transistors $transistor_inl {
     puts "boundary inl at $volts V, transistors: [join [lmap value $transistors {format %.3f $value}]]"
     set worst [expr {max($worst, [kautrim::model::largest_difference $model $transistors])}]
 }
-puts [format "boundary_error_lsb = %.4f" $worst]
+# six digits, because on dc points the two sides can agree to the fourth
+puts [format "boundary_error_lsb = %.6f" $worst]

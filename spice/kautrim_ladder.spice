@@ -46,7 +46,8 @@ xdump_vdd_clamp dump_vdd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * cell on it), so a cascode drain hardly moves when its cell is steered across and no charge kicks vcas.
 * Its gate is pulled to vss in trim mode, because a follower left on vref trades charge between its
 * floating drain and the sense node and held the sense node 0.1 LSB off 400 ns after a trim step.
-xdump_follow dump_drain follow_gate dump vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=644.64 ps=725.22 $ low threshold and weak inversion put dump as high as it goes below vref; l=0.5 spreads less over corners than l=0.15
+xdump_follow dump_drain follow_gate follow_source vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=644.64 ps=725.22 $ low threshold and weak inversion put dump as high as it goes below vref; l=0.5 spreads less over corners than l=0.15
+xfollow_connect follow_source en_bar dump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 11 mV at 128 uA; open in trim mode, so the follower's 0.3 pf stays off the sense node
 xfollow_pass follow_gate en vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no dc current, so vref is still loaded only in trim mode
 xfollow_off follow_gate en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
