@@ -34,7 +34,7 @@ Trim reference
 
 DUMP is fed from VDD through two pfets in series (w=40 l=0.15 each, as low in resistance as one of w=20), and in trim mode a small nfet pulls the node between them to VSS. A single off pfet leaked from VDD into the dump and so into the sense node (0.48 uA at ff, 125 C and 1.95 V, 5.7 % of the cell), so the trim aimed every cell high when hot. With the node between them at VSS the lower pfet's gate sits about 1 V above both its terminals, and the upper pfet's leak goes to VSS. The ``sense_leak`` bench compares the sense resistor's current with the cell's own current at ff, 125 C.
 
-Below the lower pfet a low-threshold nfet follower (w=640 l=0.5) with its gate on VREF holds DUMP at 0.58, 0.65 and 0.73 V at ss, tt and ff with every cell on it, near the 0.67 to 0.72 V that a cell's common node takes on the IOUT side at full scale into the regulator load. A switch steered to DUMP is then in triode, as one steered to IOUT is, so its common node barely moves at a code change and little charge reaches VCAS. With DUMP at VDD less the pfets' drop, the common node of a dumped cell sat at VDD less the switch's gate-source voltage (1.13 V at ff), and the 0.42 V fall at a full-scale step left the output 1.28 LSB high for a microsecond at ff. The follower's gate reaches VREF through a pfet and draws no current, so VREF is still loaded only in trim mode, but it must be present in normal mode. In trim mode a small nfet pulls that gate to VSS. A follower left on VREF in trim mode conducts weakly between the sense node and its own floating drain, and that charge held the sense node 0.10 LSB off 400 ns after a whole-unit trim step at tt (limit 0.0625 LSB).
+Below the lower pfet a low-threshold nfet follower (w=640 l=0.5) with its gate on VREF holds DUMP at 0.58, 0.65 and 0.73 V at ss, tt and ff with every cell on it, near the 0.67 to 0.72 V that a cell's common node takes on the IOUT side at full scale into the regulator load. A switch steered to DUMP is then in triode, as one steered to IOUT is, so its common node barely moves at a code change and little charge reaches VCAS. With DUMP at VDD less the pfets' drop, the common node of a dumped cell sat at VDD less the switch's gate-source voltage (1.13 V at ff), and the 0.42 V fall at a full-scale step left the output 1.28 LSB high for a microsecond at ff. The follower's gate reaches VREF through a pfet and draws no current, so VREF is still loaded only in trim mode, but it must be present in normal mode. In trim mode a small nfet pulls that gate to VSS, and an nfet switch (w=10 l=0.15, 11 mV at 128 uA) between the follower and DUMP opens, so the follower's 0.3 pF of junction and overlap stays off the sense node. A follower left on VREF in trim mode conducts weakly between the sense node and its own floating drain, and that charge held the sense node 0.10 LSB off 400 ns after a whole-unit trim step at tt (limit 0.0625 LSB). A follower joined to DUMP in trim mode slowed the sense node enough that, with the comparator's earlier reset release, the first decision after a whole-cell step at ss went wrong (comparator_resolve, one wrong decision in the whole CI run of 03:28 on 2026-12-23).
 
 Comparator
 ----------

@@ -15,7 +15,7 @@ Fix
 
 A low-threshold nfet follower (w=640 l=0.5) now sits in the ladder between the lower dump pfet and DUMP, with its gate on VREF. It holds DUMP near the level that IOUT takes in the application, 0.647 V at tt, 0.581 V at ss and 0.729 V at ff with every cell on it, so a switch steered to DUMP is in triode as well and C hardly moves when its cell is steered across. The follower's gate reaches VREF through a pfet and draws no current from it. Supply power does not change, because the dumped current still comes from VDD.
 
-The first version left the follower's gate on VREF in trim mode as well, where its drain floats behind the two off pfets. With the sense node 0.3 V below the gate the follower conducts weakly, and the charge on its drain moved into the sense node after each trim step, so trim_cell at tt read 0.104 LSB 400 ns after the whole-unit step against 0.0625 (run of 02:23). A small nfet now pulls the follower's gate to VSS in trim mode, and trim_cell reads 0.0146 LSB (run of 02:25). The follower's source junction on the sense node sinks 4.4 nA at ff and 125 C, so sense_leak reads 0.053 % against 1 %.
+The first version left the follower's gate on VREF in trim mode as well, where its drain floats behind the two off pfets. With the sense node 0.3 V below the gate the follower conducts weakly, and the charge on its drain moved into the sense node after each trim step, so trim_cell at tt read 0.104 LSB 400 ns after the whole-unit step against 0.0625 (run of 02:23). A small nfet now pulls the follower's gate to VSS in trim mode, and trim_cell reads 0.0146 LSB (run of 02:25). The follower's source junction on the sense node sank 4.4 nA at ff and 125 C, so sense_leak read 0.053 % against 1 %. In the whole CI run of 03:28 on 2026-12-23, with the comparator's earlier reset release beside it, the follower's 0.3 pF on the sense node made the first decision after a whole-cell step at ss wrong (comparator_resolve, one wrong decision, first-stage margin -9.98 mV). The follower now reaches DUMP through an nfet switch (w=10 l=0.15) that is open in trim mode: comparator_resolve at ss gave no wrong decision with a margin of 2.77 mV, and sense_leak 0.0054 % at ff (``signoff sim`` runs of 04:20 on 2026-12-23).
 
 Two other cures were weighed and not run. Twelve more VCAS stacks would cost another 12 uA against the 3 uA left in the bias budget, and a larger VCAS capacitor would slow the line's power-up, which by estimate already takes about 6 us (12 uA charging 80 pF to 0.95 V) of the 10 us before the step. A lower high level for both switch gates, which would hold C at the same voltage on either side, needs a replica bias line to every switch, and so a new port on the switch and the core.
 
