@@ -64,3 +64,20 @@ fields differing from the DC search                0             0
 =================================================  ============  ==================
 
 The gain search ended at code 5 of 0 to 31 (ratio one is code 13), every cell at code 8, with TRIM_ERR low, and the cells came out at 7.079 to 7.080 uA through the FUSE pins. With no mismatch every cell sits at code 8, so this run shows that the sequence and the gain range work at the crossing, not the spread of the trim there; the cell codes under mismatch at the crossings are left to the model's long records. The sense-node leak listed as sense_leak in signoff/pending, which moves the target the trim aims at, was measured at ff and 125 C with low resistance; it was not measured at this crossing.
+
+Decision noise at the crossings
+-------------------------------
+
+The comparator's noise at the decision (bench ``comparator_decision``, one .noise run of the trim-mode path over the fraction of the settled signal that the latch input holds at the falling edge after a whole-cell step) is a row at the crossings too, ``comparator_noise_crossing``. Run: ``signoff sim crossings/kautrim_crossings.toml comparator_decision -j 3``, 2026-12-23 at 04:22 UTC, on the tree of commit f00f8e7, nominal devices, 40 s of wall time for the three runs.
+
+=====================================  ============  ============  ============  ======================
+Figure                                 ss_low_cold   ff_high_hot   ff_high_hot   Limit
+                                                     _low_supply
+=====================================  ============  ============  ============  ======================
+reset released after the rising edge   111.8 ns      129.8 ns      142.9 ns
+sense node off its final value there   0.036 mV      4.47 mV       3.25 mV
+fraction settled at the falling edge   99.25 %       88.18 %       86.81 %
+noise at the decision, uV rms          77.7          97.3          98.5          100 or less
+=====================================  ============  ============  ============  ======================
+
+The fast hot crossings with high resistance hold the least margin, 1.5 uV. There the sense node is still 3 to 5 mV from its final value when the reset releases, which the first stage carries without limiting, and the first decision after a whole-cell step reads 0.14 to 0.18 mV low (``step_residue_uv``), a step that the trim sequence never makes before a decision.
