@@ -1,6 +1,15 @@
 # Record of earlier whole runs
 
-This record keeps the results and run times of the whole CI runs made before the decision noise, the settling tail and the run time were mended. They were moved here unchanged from the README of commit fad3f80, so their links and the sections they name are those of that README. The README gives the results of the latest whole run.
+This record keeps the results and run times of earlier whole CI runs. Those of 2026-12-22 were moved here unchanged from the README of commit fad3f80, so their links and the sections they name are those of that README. The README gives the results of the latest whole run.
+
+## Whole CI run of 03:28 on 2026-12-23
+
+The whole `.ci/run` of commit fe545f1, in a fresh clone with an empty HOME, printed 8 cores, 23 GB, a host-speed figure of 7.4 s and seven simulations at a time, and exited 2 after 2,688 s with 16,970 s of CPU in its runs and a peak of 21.6 GB in use. `signoff/kautrim_array.toml` passed (SIGNOFF PASS) and the macro's configuration failed (SIGNOFF FAIL, 40 of 44 spec items) on two items that were not pending:
+
+- comparator_resolve at ss, one wrong decision (first-stage margin -9.98 mV): the DUMP follower's 0.3 pF on the sense node, beside the comparator's earlier reset release, left the first decision after a whole-cell step wrong. The follower now reaches DUMP through a switch that opens in trim mode.
+- model_agreement, an error: both samples at ss printed 0.0004 LSB, so signoff could not see mismatch act. The bench now prints six digits.
+
+The pending rows gain_crossing_low (0.752 %) and sequence_word (0 to 10 fields, 10 at ff sample 2) missed as listed, and the three planted faults were caught. Its CPU by bench, from `.ci/run`'s own table: trim_sequence 5,477 s (853 to 965 s a run), trim_temp 3,435 s, trim_inl 2,570 s, function 1,205 s, model_agree 577 s, settle 495 s, the planted faults about 580 s, and every other bench under 300 s.
 
 ## Results of the whole CI run of 19:24 on 2026-12-22
 
