@@ -240,7 +240,7 @@ The comparator's noise budget, the settling at the fast corner, the main command
    * - N5
      - The whole sign-off took 24,689 to 26,118 s of CPU on eight cores, so a host with two cores would need more than CI's 120 minutes.
      - high
-     - ngspice cuts the truncation tolerance to a seventh in every deck that holds XSPICE devices, and the whole-macro transients now run at the analog default again, which halves the trim sequence's timepoints with the same decisions. The trim sequence's readback and model_agree's transistor side are read on DC points of the same sample, and the power and compliance benches step up to 1 us between their edges. ``.ci/run`` prints each bench's CPU.
+     - ngspice cuts the truncation tolerance to a seventh in every deck that holds XSPICE devices, and the whole-macro transients now run at the analog default again, which halves the trim sequence's timepoints with the same decisions. The trim sequence's readback and model_agree's transistor side are read on DC points of the same sample, and the power and compliance benches step up to 1 us between their edges. ``.ci/run`` prints each bench's CPU. The whole run of 04:23 on 2026-12-23 took 2,247 s and 14,149 s of CPU on eight cores, so the 10,000 s and 30 minutes aimed at are not met and ``ci_time`` stays in the pending list with its figures.
      - The whole ``.ci/run``, with its table of CPU by bench in the README; the run-time failure note, sixth round.
    * - U1
      - ``make sequence`` failed with exit 1 after a trim that had succeeded, because a pending row missed, and left the word and the fuse map only in the run folders.

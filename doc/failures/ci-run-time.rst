@@ -104,3 +104,11 @@ What went in:
 - The trim sequence's readback on dc points. After DONE the transient stops, and the same sample is opened as a dc session of the core (placed first in both decks, so its mismatch draws are the same). The sequence's word drives the trim pins as the logic passes FUSE through, each segment code is steered as the logic decodes it, and the output current is read at IOUT 0.6 and 1.2 V, the same codes and the same arithmetic as the transient windows through FUSE read before. The dc search of the same sample runs in that session too. On tt sample 2 the word, the clock count and the differing fields came out the same, the cell spread 0.0722 against 0.0726 LSB, the word's INL 0.1558 against 0.1559 LSB and its DNL 0.1364 against 0.1368 LSB, the difference being the slow tail that the 1 us windows had not waited out. The FUSE path itself is read by the function bench's rows fuse_cells and fuse_gain.
 - model_agree reads its transistor side on the dc session that fits the model, with the boundary codes steered as the logic decodes them, in place of a transient of the whole macro through FUSE.
 - The power and compliance decks step up to 1 us between their edges. The compliance run at ss gave 4.0 against 4.1 nA. The function deck keeps its 50 ns step, because with 1 us its fuse reading at tt moved from 0.0083 to 0.0518 LSB.
+
+The whole ``.ci/run`` of commit f00f8e7, started at 04:23 on 2026-12-23 in a fresh clone with an empty HOME (8 cores, seven simulations at a time, host-speed figure 7.0 s), exited 0 after 2,247 s with 14,149 s of CPU in its runs and a peak of 21.7 GB in use, against 3,808 s and 24,689 s for fad3f80. Its own table of CPU by bench, from samples of each simulator every 5 s, gave the six trim sequences 812 to 907 s each (5,142 s, against about 1,960 s each before), trim_temp 2,115 s and trim_inl 1,830 s for their 32 DC runs, function 1,104 s, model_agree 554 s (56 to 134 s a run, against 364 to 522 s of transient each before), settle 450 s and the planted faults about 490 s, with every other bench under 300 s.
+
+That is not the 10,000 s aimed at, and on two cores the CPU alone would need about 118 minutes. What is left, as measured:
+
+- The trim sequence's transient is about 80 accepted timepoints a microsecond, most of them in the 10 ns after each clock edge, where the kit's clock gate and buffers, the switch drivers and the latch switch one after another. Fewer points there would need fewer or slower edges in the circuit.
+- The DC runs cost more than before the comparator and the ladder were changed: a DC search of tt sample 2 run outside signoff took 11,526 Newton iterations and 155 s against 8,702 and 119 s on the netlists of commit fad3f80, with 26 fallbacks to gmin stepping in its 65 moves against 23, each about 380 iterations against 290. Those fallbacks hold 86 % of its iterations, and why a trim or steering move fails its warm Newton step is still not known.
+- The function bench's 210 us code walk holds its 50 ns step, because 1 us moved its fuse reading at tt from 0.0083 to 0.0518 LSB, and the settle bench holds its 5 ns step, because 50 ns with the waveform read on a 5 ns grid moved its settling time at ff from 0.193 to 0.130 us.
