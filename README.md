@@ -21,9 +21,9 @@ Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It prog
   VREF -> kautrim_ladder (16-segment string, tap 12; 4-segment sense resistor) --> kautrim_comparator
 ```
 
-The array holds 15 thermometer MSB cells of 64 units and six binary bits. A unit is two series 0.7/16.8 um nfet_01v8 devices, each its own instance, so that every device draws its own mismatch sample. Each cell and bit has one cascode and one differential switch pair that steers its current to IOUT or to the DUMP bus. The 64th unit of each MSB cell and three fractions of a unit (1/2, 1/4 and 1/8) always conduct and are steered either into the cell or to a bypass, which gives each cell a 4-bit trim in steps of 1/8 LSB from -1 to +7/8 LSB. The bias is a wide-swing cascode mirror from IREF with a geometric 5-bit gain trim of about 1.55 % a step, from 0.82 to 1.32 of the ratio-one code 13, so that the trim reaches the string's target at every crossing of the process, resistor, supply and temperature ranges. The array is drawn (see Layout below) and every bench that holds it simulates its extraction.
+The array holds 15 thermometer MSB cells of 64 units and six binary bits. A unit is two series 0.7/16.8 um nfet_01v8 devices, each its own instance. Each cell and bit has one cascode and one switch pair that steers its current to IOUT or to the DUMP bus, which a follower holds near the level of IOUT in normal mode. Each MSB cell has a 4-bit trim in steps of 1/8 LSB, and the cascode bias mirror from IREF a geometric 5-bit gain trim of about 1.55 % a step.
 
-In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test is steered to DUMP and all others to IOUT. The comparator compares the sense node, four string segments below VREF, with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain first with cell 0 at code 4, then each cell, normalises the word so that the mean cell code is 8, and raises DONE after 90 clocks of the 1 MHz clock, with TRIM_ERR when a search ended at an end code or the normalisation had to clamp a cell code. The macro's reference manual is [doc/datasheet.rst](doc/datasheet.rst). The block designs are described in [doc/design.rst](doc/design.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures](doc/failures).
+In trim mode (TRIM high) DUMP is switched to the sense node, four string segments below VREF, and only the cell under test flows there. The comparator compares it with tap 12 of the 16-segment string, so each cell is trimmed to VREF/(16 Rseg), 8 uA at the typical corner. The logic searches the gain, then each cell, normalises the word to a mean cell code of 8, and raises DONE after 90 clocks, with TRIM_ERR when a search ended at an end code or a code was clamped. The reference manual is [doc/datasheet.rst](doc/datasheet.rst), the block designs are in [doc/design.rst](doc/design.rst), the review in [doc/design_review.rst](doc/design_review.rst), the design failures in [doc/failures](doc/failures) and earlier whole runs in [doc/run_history.md](doc/run_history.md).
 
 ## Pins
 
@@ -31,7 +31,7 @@ In trim mode (TRIM high) DUMP is switched to the sense node, the cell under test
 |---|---|---|
 | CODE[9:0] | in | static code |
 | IREF | in | reference current, 8 uA nominal, sunk by the macro |
-| VREF | in | trim string reference, 1.2 V nominal, loaded only in trim mode |
+| VREF | in | trim string reference, 1.2 V nominal; must be present in normal mode too, where it sets the level of DUMP through a gate; loaded only in trim mode |
 | CLK | in | 1 MHz, used only in trim mode |
 | TRIM | in | high selects trim mode; low resets the trim logic and selects FUSE. TRIM must be low while VDD ramps and for two clock periods before it rises |
 | FUSE[64:0] | in | fuse word, applied in normal mode |
@@ -47,158 +47,69 @@ Bits 4:0 of the word hold the gain code and bits 5+4k+3:5+4k the code of MSB cel
 
 ![kautrim_array layout](doc/kautrim_array.png)
 
-The unit array with its 21 cascodes is drawn by one Magic script, `layout/kautrim_array.tcl`, over the kit's nfet_01v8 generator (details in [doc/layout.rst](doc/layout.rst)). Its 2,046 unit devices sit in 64 columns by 16 rows inside a ring of dummies, each MSB cell spread in a common-centroid pattern about the array centre and the binary bits in mirror pairs. The cascodes stand in a column beside the array in fingers of 6.72 um. `signoff/kautrim_array.toml` signs the drawn array off by itself: DRC in the kit's KLayout deck and in Magic's full rules, LVS with every unit device matched one by one, extraction of the wiring capacitance, and the unit-current sigma over four mismatch samples on the extracted netlist. Magic's resistance extraction did not finish on this cell, so the source plane's drop is bounded by hand (5.1 uV at full scale against a budget of 0.1 mV) and the wire resistance stands as a 'tool:' row in [signoff/pending](signoff/pending).
+The unit array with its 21 cascodes is drawn by `layout/kautrim_array.tcl`, a Magic script over the kit's nfet_01v8 generator ([doc/layout.rst](doc/layout.rst)), each MSB cell in common centroid. `signoff/kautrim_array.toml` signs it off alone (DRC in KLayout and Magic, LVS unit by unit, capacitance extraction, unit sigma on the extraction), and every macro bench simulates its extraction. Its wire resistance is extracted outside CI by `make wire-resistance`: at full scale and tt the source plane drops at most 1.15 uV and a unit source 19.2 uV against the 0.1 mV budget, and the units' own wiring lowers every unit alike by 0.042 %, a gain error (`doc/records/array_wire_tt.txt`, run of 02:16 on 2026-12-23).
 
-The macro's benches simulate a netlist made from Magic's extraction, with the 330 shorted dummies left out and each cascode's fingers joined into one device, so it holds the schematic's 2,067 devices and all the extracted wiring capacitance.
+## Trim logic and model
 
-## Trim logic
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified in Icarus around a behavioural model of the analog part (logic_bench, nine cases against the Tcl search of `tcl/trim_search.tcl`), by a reset test of every state at six clock phases (logic_reset), and by the kit's stock OpenROAD flow, timed at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate (logic_flow). The production procedure is the Tcl package `kautrim::production`, which drives TRIM and CLK through a tester interface, fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR and writes the fuse map (`kautrim::production::run $tester fuse_map.txt`).
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified on its own in Icarus, around a behavioural model of the analog part, and taken through the kit's stock OpenROAD flow. Its figures below come from the whole CI run of 19:24 on 2026-12-22 described under Results, and equal those of the runs of 00:01 and 04:58 that day.
-
-| Bench | What it does | Figure |
-|---|---|---|
-| logic_bench | nine cases of cell mismatch, comparator offset and seeded noise (tests/cases/logic_cases.txt), each compared with the Tcl search of `tcl/trim_search.tcl` on the same analog model: searches that end at each end code of the gain and of a cell, a normalisation that clamps (14 cells at code 5, one at 14), blank and all-ones fuse words, DONE at clock 90, the word returned through FUSE, and TRIM dropped inside each state | 85 checks, 0 failures |
-| logic_reset | every state, the two outside the sequence too, forced at power-up with TRIM coming up low, and TRIM dropped and raised again in every state, each at six phases of CLK (114 runs) | 0 unknown output bits after reset (row logic_reset), 0 runs with DONE at a clock other than 90 or with a word other than the searched one (row logic_reset_done), 0 runs that left normal mode while TRIM was low (row logic_reset_normal) |
-| logic_flow | synthesis with read_slang, floorplan, placement, clock tree and routing on sky130hd at one thread, then timing of the routed design with its extracted wires at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate | setup slack 597.18 ns, hold slack 0.1115 ns, 0 route violations |
-
-The analog model of the logic bench gives each cell 64 units plus its own error, a trim step of 1/8 unit, geometric gain steps of 1.55 %, and a comparator that decides on the falling clock edge with an offset and, in one case, Gaussian noise from a fixed seed. In the noisy case each field may differ by one code from the search without noise. The flow's slow library lies at 1.60 V, below the macro's 1.7 V, and at -40 C, where these cells are slower at that supply; its fast one lies at 1.95 V and 100 C, where they are fastest and hold is tightest. The flow took about 7 minutes in that CI run (host-speed 6.8 s at its start), 17.2 minutes in the run of 04:58 (8.2 s), 14.9 minutes in the run of 00:01 (9.2 s) and 15.5 minutes in a `signoff sim` run at 21:55 on 2026-12-21 (host-speed 12.4 s), most of it in pin access and detailed routing. In the CI run of 22:24 on 2026-12-21, with the fast library at -40 C, the hold slack was 0.105 ns.
-
-The production procedure is the Tcl package `kautrim::production` in `tcl/`. It drives TRIM and CLK through a tester interface (the ngspice session of `tcl/ngspice_tester.tcl` in the trim_sequence bench), fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR, writes the fuse map, and stops with an error and no map on a pin or word that the tester garbles or does not return:
-
-    lappend auto_path tcl
-    package require kautrim::production
-    kautrim::production::run $tester fuse_map.txt
-
-## Model
-
-`model/kautrim.va` is a static Verilog-A model of the macro in normal mode, compiled by `make model` with OpenVAF into `build/model/kautrim.osdi` and loaded in ngspice with `pre_osdi`. Its ports are IOUT, VDD, VSS, CODE0 to CODE9 and FUSE0 to FUSE64, and a pin reads high above half of VDD. It sums the current of each thermometer cell (its current at trim code 0 plus its four trim pieces), of each binary bit and of code 0, scales them by the gain code, and gives each segment its own output conductance. Its parameters come from DC block runs of the analog core at the corner and mismatch sample being judged, so every bench that uses it fits it first (`tcl/model_fit.tcl`, described in [doc/design.rst](doc/design.rst)).
-
-| Bench | What it does | Figure |
-|---|---|---|
-| model_agree | fits the model, sweeps it over every code with the fitting word, and measures the whole macro with the same word through FUSE at codes 0, 64k - 1, 64k and 1023 with IOUT at 0.6 and 1.2 V | largest difference of the end-point INL at those codes (row model_agreement) |
-| model_trim | fits the model, runs the macro's search on it against a target halfway between trim codes 8 and 9, and sweeps every code with the blank and the found word | the model's INL and DNL before and after that trim (project row model_inl_trim) |
-
-Both benches ran in the whole CI run of 19:24 on 2026-12-22 described under Results, two mismatch samples at each corner (worst of the two):
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| model against transistors, largest end-point INL difference at the 32 boundary codes (model_agreement) | 0.1 LSB | 0.020 LSB | 0.045 LSB | 0.012 LSB |
-| model's INL after its own trim, every code (model_inl_trim) | 0.5 LSB | 0.171 LSB | 0.184 LSB | 0.178 LSB |
-| model's INL with the blank word, every code (printed) | | 0.233 LSB | 0.266 LSB | 0.203 LSB |
-| model's DNL after its own trim, every code (printed) | | 0.139 LSB | 0.135 LSB | 0.123 LSB |
-
-A model_agree run took 364 to 407 s of CPU in that run, most of it the whole macro's transient, and a model_trim run under a minute. The planted fault bit5_unit_missing leaves the last unit of bit 5 out of the array generator and its netlist and draws a shorted dummy in its place in the layout, so the extracted array that the benches simulate lacks it too. In the same CI run the row model_inl_trim caught it at 0.94 to 1.02 LSB in all six runs.
-
-Longer records run on the model outside CI. `make records` reads the fitted parameters of each corner in `doc/records/model_parameters_*.txt` (made by `benches/model_parameters.tcl` from the log of a model_trim run, which each file names) and writes to `doc/records` the INL and DNL before and after trim over 64 samples of random unit mismatch (0.8 % sigma, seeds 1 to 64), against a linear and a quadratic threshold gradient of up to 8 mV across the array, and against IOUT, with the command, seeds and parameters in each file's header. The unit positions come from `layout/kautrim_array.tcl`.
-
-The records of 03:52 to 03:53 on 2026-12-22 (`make records` on the nominal fits of the model_trim runs named in each parameters file, one process, 83 s in all at a host-speed figure of 10.3 s read a few minutes before) give the figures below. They were fitted on the circuits before the cascode bias, comparator and ladder were mended that evening, and they have not been made again since.
-
-| Record | tt | ss | ff |
-|---|---|---|---|
-| INL before trim, worst of 64 samples | 0.498 LSB | 0.497 LSB | 0.497 LSB |
-| INL after trim, worst of 64 samples | 0.236 LSB | 0.233 LSB | 0.239 LSB |
-| DNL after trim, worst of 64 samples | 0.215 LSB | 0.212 LSB | 0.208 LSB |
-| samples above 0.5 LSB after trim, or rejected | 0 | 0 | 0 |
-| INL with an 8 mV linear gradient, before and after trim | 0.012 LSB | 0.011 LSB | 0.017 LSB |
-| INL with an 8 mV quadratic gradient, before and after trim | 0.094 LSB | 0.095 LSB | 0.090 LSB |
-| INL after trim of sample 1, IOUT 0.6 to 1.2 V | 0.212 LSB | 0.220 LSB | 0.204 LSB |
-
-Every corner uses the same unit sigma (0.8 %, a little above the 0.769 % that unit_match gives at tt in the worst of its four samples) and gm/Id (8.33 /V, from the unit's 0.24 V overdrive at 27 C), so the records differ between corners only by the fitted currents, pieces, gain step and conductances. The common-centroid placement leaves a linear gradient almost without effect, and a quadratic one moves only the binary bits against the cells, which the trim cannot correct, so the trim changes neither figure. The trim halves the worst INL of random mismatch.
+`model/kautrim.va` is a static Verilog-A model of the macro in normal mode, compiled with OpenVAF. It sums each cell's current at trim code 0 and its four trim pieces, each binary bit and code 0, scales them by the gain code and gives each segment its own output conductance. Its parameters come from DC block runs of the core at the corner and sample being judged (`tcl/model_fit.tcl`). model_agree compares its end-point INL at codes 0, 64k - 1, 64k and 1023 with the same codes of the core on DC points, and model_trim runs the macro's search on the model. `make records` writes longer records on the model into `doc/records`.
 
 ## Results
 
-All figures below come from the whole `.ci/run` of commit e47d2c7 in a fresh clone with an empty HOME, started at 19:24 on 2026-12-22 (see Run time), at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It passed (exit 0). `signoff/kautrim_array.toml` passed whole in it (SIGNOFF PASS), and the macro's configuration ended SIGNOFF OPEN, with 42 of its 44 spec items passed, the two that failed (gain_crossing_low and sequence_word) in the pending list, and its three planted faults caught by their rows: trim_pieces_swapped by trim_step_high (1.99 to 2.05 eighths), cell_search_inverted by logic_bench (7 failures) and bit5_unit_missing by model_inl_trim (0.94 to 1.02 LSB). A run of commit c56b992 at 18:15 gave every spec figure the same, item by item, and then exited 2 on a line of `.ci/run` that printed the CPU time, which e47d2c7 mends. Every figure on the array is from the extracted layout, every other block is the schematic, and the two model rows are from the Verilog-A model fitted in each run (see Model). Each figure is the worst over the corners and samples its row names, as signoff's own table of that run gives it. That table calls every row "met on the schematic"; the netlist its runs simulated holds the extracted array (read after the run in the cells file of a trim_inl run folder, with its 9,682 capacitor lines), so the array rows are on the extraction as the specification asks, and signoff's wording is left as printed.
+The figures come from the whole `.ci/run` of commit f00f8e7, started at 04:23 on 2026-12-23 in a fresh clone with an empty HOME, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It exited 0. `signoff/kautrim_array.toml` ended SIGNOFF PASS, and the macro's configuration SIGNOFF OPEN, with 42 of its 44 spec items passed, the two pending rows missed as listed, and its three planted faults caught. The array is the extracted layout and every other block the schematic. Each figure is the worst over the corners and samples its row names.
 
-| Row | Limit | Figure | Where the worst lies |
+| Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.219 LSB | tt sample 13 (16 runs) |
-| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.333 LSB | tt sample 8 (16 runs) |
-| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.206 LSB | ss temp -40 sample 4 (16 runs) |
-| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.212 LSB | ss temp -40 sample 3 (16 runs) |
-| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 4.1 nA | ss (1 run) |
-| settling, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.174 us | ss (1 run) |
-| trim sequence length, whole macro | 100 clocks | 90 clocks | every one of the 6 runs |
-| cell spread after the sequence, through the FUSE pins | 0.25 LSB | 0.0726 LSB | tt sample 2 (6 runs) |
-| supply power, normal mode, full scale, tt | 0.2 mW | 0.0845 mW | tt (1 run; 0.323 mW at code 0) |
-| code walk, whole macro with its logic, tt | 0.5 LSB | 0.109 LSB | tt (1 run) |
-| code walk, whole macro with its logic, every corner | 0.5 LSB | 0.151 LSB | ff (3 runs) |
-| phase margin of the bias loop, whole gate line | 60 deg | 65.2 deg | ss (3 runs) |
-| model against transistors, end-point INL at the 32 boundary codes | 0.1 LSB | 0.0451 LSB | ss sample 1 (6 runs) |
+| INL after trim, 16 samples, tt, extracted array | 0.5 LSB | 0.2404 | tt sample 13 (16 runs) |
+| INL before trim, 16 samples, tt (stretch) | 1 LSB | 0.3326 | tt sample 8 (16 runs) |
+| INL after trim, ss and ff at -40 and 125 C, words found at 27 C | 0.8 LSB | 0.2403 | ff temp=-40 sample 3 (16 runs) |
+| DNL after trim, same conditions, no missing code | 0.5 LSB | 0.2294 | ff temp=-40 sample 3 (16 runs) |
+| full-scale shift, IOUT 0.6 to 1.2 V, ss, extracted array | 62.5 nA | 4.7 | ss (1 run) |
+| settling to 0.5 LSB, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.1593 | ss (1 run) |
+| trim sequence, whole macro, clocks | 100 | 90 | every one of 6 runs |
+| cell spread after the sequence | 0.25 LSB | 0.0838 | ss sample 2 (6 runs) |
+| supply power, normal mode, full scale, tt | 0.2 mW | 0.08454 | tt (1 run) |
+| code walk, whole macro with its logic, every corner | 0.5 LSB | 0.1361 | ff (3 runs) |
+| bias loop phase margin | 60 deg | 65.23 | ss (3 runs) |
+| model against transistors at the 32 boundary codes | 0.1 LSB | 0.0031 | tt sample 1 (6 runs) |
+| comparator noise at the decision | 100 uV | 95.07 | ff (3 runs) |
+| settling to 0.5 LSB, tt | 2 us | 0.1694 | tt (1 run) |
+| settling to 0.5 LSB, ff | 2 us | 0.1829 | ff (1 run) |
+| sequence word against the DC search (pending) | 0 fields | 4 | ss sample 1 (6 runs) |
+| room below the gain target at the fast hot crossings (pending) | 4.5 % | 0.813 | tt (1 run) |
 
-The project's own rows, from the same run:
 
-| Row | Bound | Figure | Worst at |
+The misses stand in [signoff/pending](signoff/pending) with their reasons. gain_crossing_low is out of reach of a 5-bit geometric gain trim on this resistor after three recorded attempts.
+
+## Run time
+
+The run above printed 8 cores, 23 GB of memory, a host-speed figure of 7.0 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 2,247 s of wall time and 14,149 s of CPU, with a peak of 21.7 GB in use. That is above the 30 minutes and 10,000 s aimed at, and on two cores the CPU alone would need about 118 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
+
+| Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| unit current sigma, all 1,023 units, 4 samples, tt | 1.0 % | 0.753 % | tt sample 4 (4 runs) |
-| settling, code 0 to 1023, tt | 2 us | 0.212 us | tt (1 run) |
-| settling, code 0 to 1023, ff | 2 us | 1.669 us | ff (1 run) |
-| gate-line time constant | 0.8 us | 0.244 us | ff (3 runs) |
-| trim-cell error 400 ns after a bit toggles | 0.0625 LSB | 0.0289 LSB | ff (3 runs) |
-| trim code step, smallest | 0.75 eighths | 0.811 eighths | ss (3 runs) |
-| trim code step, largest | 1.25 eighths | 1.044 eighths | ss (3 runs) |
-| gain step, smallest | 1.2 % | 1.523 % | ss (3 runs) |
-| gain step, largest | 1.6 % | 1.568 % | ff (3 runs) |
-| gain at code 0 against code 16 | 0.805 | 0.784 | ss (3 runs) |
-| gain at code 31 against code 16 | 1.25 | 1.255 | ss (3 runs) |
-| room below the target at the fast hot crossings | 4.5 % | 0.821 % (unmet, pending) | 1.95 V (1 run) |
-| room above the target at the slow cold crossing | 4.5 % | 5.22 % | 1 run |
-| sense resistor's current against the cell's own, trim mode, ff, 125 C, 1.7 and 1.95 V | 1 % | 0.0003 % | ff, 1.95 V (2 runs) |
-| comparator, wrong decisions at 0.3 mV in 500 ns, ss, on the core | 0 | 0 | ss (1 run) |
-| comparator noise, estimated from .noise | 100 uV | 84.8 uV | ff |
-| comparator latch offset referred to the input, sigma, 8 samples, tt | 0.15 mV | 0.069 mV | tt, sigma of 8 samples |
-| comparator input offset, three sigma, 8 samples, tt | 3 mV | 1.40 mV | tt, three sigma of 8 samples |
-| supply current at code 0 from power-up against code 0 after full scale | 1 uA | 0.0026 uA | ff (3 runs) |
-| cells through FUSE against an asymmetric word | 0.125 LSB | 0.014 LSB | ss (3 runs) |
-| gain through FUSE against an asymmetric word | 0.5 step | 0.291 steps | tt (3 runs) |
-| INL of the sequence's own word through FUSE | 0.5 LSB | 0.194 LSB | ss sample 1 (6 runs) |
-| DNL of the sequence's own word through FUSE | 0.5 LSB | 0.206 LSB | ss sample 1 (6 runs) |
-| model's INL after its own trim, every code | 0.5 LSB | 0.184 LSB | ss sample 2 (6 runs) |
-| sequence word against the DC search of the same sample | 0 fields | 5 fields (unmet, pending) | ff sample 2 (6 runs, 4 of them above 0) |
-
-Every field in which the sequence and the DC search differed lies one code apart, and in 11 of the 12 the sequence's code is the higher one (tt sample 2: 2 fields, ss samples 1 and 2: 1 and 4, ff sample 2: 5). The misses and the parts of the specification that are not built stand in [signoff/pending](signoff/pending) with their reasons. The row gain_crossing_low passed at 6.2 % before the sense node's leak was mended, and only because of it. Three recorded attempts on the gain range left its two margins at about 6 % together, so it is out of reach of a 5-bit geometric trim on this resistor (failure note on the gain range at the crossings). Magic's resistance extraction of the array did not finish, which stands there as a 'tool:' row.
-
-Against the whole run of 04:58 that day, before the cascode bias, the comparator's state and the ladder were mended, the code walks on nominal devices fell from 0.159 to 0.109 LSB at tt and from 0.301 to 0.151 LSB at the worst corner. Both read the output a fixed time after each code, so this is most likely the slow creep of the former VCAS, which was not checked further. The figures over mismatch samples moved as well (INL after trim over 16 samples from 0.254 to 0.219 LSB), but the new devices lengthen the list of instances to which a sample's draws are dealt, which may give other draws to the old devices (not checked), so those figures are not compared sample by sample. The full-scale power at tt rose from 0.065 to 0.0845 mW and the code-0 power from 0.303 to 0.323 mW, because the twelve VCAS stacks draw 11 uA.
-
-### Run time and memory
-
-The last whole `.ci/run`, of commit c00b129 in a fresh clone with an empty HOME, started at 20:46 on 2026-12-22 and exited 0 after 4,112 s (69 minutes), with 26,118 s of CPU in its runs and a peak of 22.1 GB in use. The developers' host-speed figure (the fixed deck of 1,023 units) read 7.2 s at its start, and `.ci/run`'s own deck gave 7.2 s too. Its spec figures equal, item by item, those of the run of 19:24 described below, and the commits after c00b129 change only this section. Scaled by the host-speed figure it would take about 154 minutes at the slowest reading of this host (16.2 s). It was a fifth slower than the run of 19:24 at almost the same host-speed figure (a trim sequence 1,964 to 2,057 s of CPU, a model_agree transient 461 to 522 s, read from each ngspice process every 20 s). Every bench's `minutes` is still at least 2.5 times its longest run in it (a trim sequence, DC search included, under 40 minutes against 240).
-
-The whole `.ci/run` of commit e47d2c7 started at 19:24 on 2026-12-22 in a fresh clone with an empty HOME and exited 0. It printed 8 cores, 23 GB of memory, a host-speed figure of 6.8 s (`tcl/host_speed.tcl`, one operating point of 1,023 two-device units, the deck the developers time their hosts with) and seven simulations at a time, and at its end a wall time of 3,292 s (55 minutes), 21,202 s of CPU in its runs and a peak of 22.2 GB of memory in use. Nothing else ran on the host during it. Its three planted faults were caught by their rows in 213 s, and its spec figures equal, item by item, those of the run of commit c56b992 at 18:15.
-
-`make all`, the tests and signoff's extraction of the array took the first 3 minutes. The 32 DC runs of trim_inl and trim_temp ran seven at a time first, because signoff starts runs in the order of the rows and the locked file's rows come first, and the array's configuration ran beside them. The six trim sequences ran from about 19:35 to 20:04, at 1,564 to 1,642 s of CPU each, while the seventh slot took the function bench and the short benches. The six model_agree runs followed from about 20:01 to 20:12 (364 to 407 s of CPU each), then the logic's flow, the block benches and the model_trim runs. The macro's spec check ended after 3,022 s.
-
-| Bench | Runs | CPU time per run | Peak memory |
-|---|---|---|---|
-| trim_sequence | 6 | 1,564 to 1,642 s | 3.01 GB |
-| model_agree, whole-macro transient | 6 | 364 to 407 s | 3.00 GB |
-| function | 3 | 328 to 413 s | 3.00 GB |
-| DC runs of trim_inl, trim_temp, model fits and the sequences' own searches | 59 sampled | 3 to 159 s, 4,571 s in all | 2.79 GB |
-| settle | 3 | 126 to 133 s | 3.00 GB |
-| power | 3 | 105 to 126 s | 3.00 GB |
-| comparator | 1 | 148 s | 2.61 GB |
-| trim_cell, three of them in the planted fault's copy | 6 | 26 to 38 s | 2.62 GB |
-| bias_loop | 3 | 32 to 35 s | 2.61 GB |
-| gain_trim | 3 | 15 to 41 s | 2.46 GB |
-| compliance | 1 | 46 s | 3.00 GB |
-| comparator_offset | 10 sampled | 1 to 19 s | 0.07 GB |
-
-The CPU times come from each ngspice process, sampled every 20 s, so runs shorter than that are partly missed. Against the run of 04:58 that day (105 minutes at a host-speed figure of 8.2 s), a trim sequence took half the CPU (3,077 to 3,645 s then), and so did a model_agree transient (954 to 995 s) and a function run (655 to 678 s), in the same benches. The host was faster by about a fifth, and the rest came with the mended circuits (the bias, the comparator's state and the ladder); which of them cut the timepoints was not examined.
-
-Scaled by the host-speed figure, this run would take about 130 minutes at the slowest reading of this host (16.2 s), and on a host of two cores the 21,202 s of CPU alone need about three hours, so CI's time is not met at every host and ci_time stays in the pending list. Each bench's `minutes` in `signoff/kautrim.toml` is at least 2.5 times its longest wall time in the run of 04:58, which was slower than this one.
+| trim_sequence | 6 | 812 to 907 s | 5,142 s |
+| trim_temp | 16 | 93 to 185 s | 2,115 s |
+| trim_inl | 16 | 86 to 136 s | 1,830 s |
+| function | 3 | 357 to 382 s | 1,104 s |
+| model_agree | 6 | 56 to 134 s | 554 s |
+| settle | 3 | 147 to 153 s | 450 s |
+| planted faults, their simulations and layout | 3 | | 491 s |
+| every other bench and the array's configuration | | 260 s or less | 1,585 s |
 
 ## Use
 
-The main job, the production trim of the whole macro on transistors at the typical corner on the installed kit, runs with
+The main job, the production trim of the whole macro on transistors at the typical corner, runs with
 
     make sequence
 
-and prints the clock count, the trim word, the cell spread and the INL and DNL of that word measured through the FUSE pins, and the comparison with the DC search of the same mismatch sample. The tests, which CI runs, are
+It runs the production procedure on mismatch samples 1 and 2 side by side (signoff draws mismatch in two samples at the least; `SAMPLES=N` asks for more and `CORNER=ss` for another corner), prints every figure of the trim_sequence bench, and then, for each sample, the clock count, the word in hexadecimal and the path of its fuse map. It exits 0 when every sample's own trim finished (DONE within 100 clocks, TRIM_ERR low, a fuse map written), whatever the rows' verdict. The tests, which CI runs, are
 
     make check
 
-which runs the tcltest suite and then `signoff run` whole on both configurations, `signoff/kautrim.toml` for the macro and `signoff/kautrim_array.toml` for the drawn array. `.ci/run` passes `JOBS`, the simulations at a time, as the host's cores or as many runs of about 3.3 GB as its memory holds, whichever is fewer (seven on this host); `make check` alone runs seven. `make layout` draws the array into `build/layout/kautrim_array.gds`, `make layout-plot` redraws the picture above, and `make crossings` runs each block's shortest bench and then the whole trim sequence at the crossings of the specification's ranges that the three corners leave out (ss with low resistance at -40 C and 1.7 V, ff with high resistance at 125 C and 1.7 V, and the same at 1.95 V), outside CI. The results of its run of 2026-12-21, failures too, are in [doc/crossings.rst](doc/crossings.rst). That run found the settling of the 0 to 1023 step at ff, 1.95 V, 125 C and high resistance at 2.36 us, against the 2 us that the specification sets at the slow corner, and the comparator's SR latch with no defined state in normal mode. Both are mended, and the crossings' configuration now holds a settling row at that crossing (0.292 us in a `signoff sim` run at 18:04 on 2026-12-22).
+which runs the tcltest suite and then `signoff run` whole on `signoff/kautrim.toml` (the macro) and `signoff/kautrim_array.toml` (the drawn array). `.ci/run` sets `JOBS`, the simulations at a time, to the host's cores or to the runs of about 3.3 GB that its memory holds, whichever is fewer.
 
-`make model` compiles the Verilog-A model, `make records` writes the model's records into `doc/records` (about half a minute a corner) and `make plots` draws the datasheet's plots with gnuplot, for example `make plots AGREE_RUN=DIR SETTLE_RUN=DIR SEQUENCE_RUN=DIR` with run folders of model_agree, settle and trim_sequence at tt from `signoff sim`. `make power-runs` runs the power_code bench of `records/kautrim_records.toml` once at each of 19 static codes at tt for the power plot (`make plots POWER_RUNS=build/records/power/spec/power_code`). The records and plots are made outside CI, and gnuplot is needed only for the plots and their tests.
+Outside CI, `make crossings` runs each block's shortest bench and the whole trim sequence at the crossings of the specification's ranges that the three corners leave out ([doc/crossings.rst](doc/crossings.rst)), `make wire-resistance` extracts the array with wire resistance and measures its source plane, `make records` writes the model's records, `make power-runs` the supply power at 19 static codes, and `make plots` draws the datasheet's plots with gnuplot from those records and from run folders of model_agree, settle and trim_sequence (for example `make plots SETTLE_RUN=DIR`). `make layout` draws the array.
 
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
@@ -206,15 +117,11 @@ which runs the tcltest suite and then `signoff run` whole on both configurations
 
 | Folder | Contents |
 |---|---|
-| spice | one subcircuit a file: the six leaf blocks, the analog core, the logic's SPICE connection and the top `kautrim` |
-| rtl | the trim logic and its d_cosim wrapper |
-| flow | the stock OpenROAD flow's configuration and constraints for the trim logic |
-| benches | ngspice decks and Tcl command benches, one for every row |
-| tcl | measurement code, the trim search, the production procedure (package `kautrim::production`), the logic bench's runner and the array generator |
-| tests | tcltest suites and an Icarus bench of the logic's states; tests/cases holds inputs that the tests write or read, tests/faults the planted faults |
-| model | the Verilog-A model |
-| signoff | the two configurations, the locked limits and the pending list |
-| layout | the Magic script that draws the array, its make rules and its plot script |
-| crossings | the configuration that runs the block benches at the crossings of the ranges |
-| records | the configuration of the benches that feed the datasheet's curves outside CI |
-| doc | the datasheet, design notes, the review table, the design failures, the model's records (doc/records), the datasheet's plots (doc/plots) and their script |
+| spice | one subcircuit a file, up to the top `kautrim` |
+| rtl, flow | the trim logic, its d_cosim wrapper, and the stock flow's configuration |
+| benches | ngspice decks and Tcl command benches |
+| tcl | measurement code, trim search, production procedure, array generator |
+| tests | tcltest suites; tests/cases holds their inputs, tests/faults the planted faults |
+| model, layout | the Verilog-A model; the array's Magic script |
+| signoff, crossings, records | configurations, locked limits and the pending list |
+| doc | datasheet, design notes, review, failures, records, plots and their script |
