@@ -140,7 +140,7 @@ The parameters of a given corner and mismatch sample are fitted from DC runs of 
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The last three rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits before the cascode bias, comparator and ladder were mended that evening (README, Model).
+The figures come from the whole CI run of 04:23 on 2026-12-23 (commit f00f8e7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The model rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits of that day, before the cascode bias, the comparator, the ladder and the dump level were changed.
 
 .. list-table::
    :header-rows: 1
@@ -152,15 +152,15 @@ The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), 
    * - INL after trim
      - tt, 16 mismatch samples
      - 0.5 LSB
-     - 0.219 LSB
+     - 0.240 LSB
    * - INL after trim
      - ss and ff at -40 and 125 C, words found at 27 C
      - 0.8 LSB
-     - 0.206 LSB
+     - 0.240 LSB
    * - DNL after trim
      - as above, no missing code
      - 0.5 LSB
-     - 0.212 LSB
+     - 0.229 LSB
    * - INL before trim
      - tt, 16 mismatch samples
      - 1 LSB (aim)
@@ -168,15 +168,15 @@ The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), 
    * - full-scale shift
      - IOUT 0.6 to 1.2 V, ss, -40 C
      - 62.5 nA
-     - 4.1 nA
+     - 4.7 nA
    * - settling to 0.5 LSB
      - code 0 to 1023 into 2 kOhm to 1.0 V with 10 pF, ss
      - 2 us
-     - 0.174 us
+     - 0.159 us
    * - settling to 0.5 LSB
      - as above, tt and ff
      - 2 us
-     - 0.212 and 1.669 us
+     - 0.169 and 0.183 us
    * - supply power
      - normal mode, full scale, tt, 1.8 V
      - 0.2 mW
@@ -186,21 +186,21 @@ The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), 
      - 100 clocks
      - 90 clocks
    * - cell spread after trim
-     - through FUSE, every corner
+     - the sequence's word on DC points of the same sample, every corner
      - 0.25 LSB
-     - 0.073 LSB
+     - 0.084 LSB
    * - INL and DNL of the trimmed word
-     - through FUSE, IOUT 0.6 and 1.2 V, every corner
+     - as above, IOUT 0.6 and 1.2 V
      - 0.5 LSB
-     - 0.194 and 0.206 LSB
+     - 0.260 and 0.234 LSB
    * - gain trim step
      - every corner
      - 1.2 to 1.6 %
      - 1.52 to 1.57 %
-   * - comparator input noise
-     - estimated from .noise, every corner
+   * - comparator noise at the decision
+     - trim-mode path, estimated from .noise over the settled fraction, every corner
      - 100 uV
-     - 84.8 uV
+     - 95.1 uV
    * - trim logic timing
      - routed, ss at -40 C and 1.60 V, ff at 100 C and 1.95 V, 5 % derate
      - 0 ns slack
@@ -214,11 +214,11 @@ The figures come from the whole CI run of 19:24 on 2026-12-22 (commit e47d2c7), 
      - 0.5 LSB
      - 0.239 LSB
    * - model against transistors
-     - end-point INL at the 32 boundary codes, whole macro through FUSE, every corner, 2 samples each
+     - end-point INL at the 32 boundary codes, core on DC points, every corner, 2 samples each
      - 0.1 LSB
-     - 0.045 LSB
+     - 0.0031 LSB
 
-The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is fed from VDD in normal mode. That current is the design's: the cells always conduct, and in normal mode the supply carries whatever IOUT does not. With code 0 held from power-up the supply draws the same current as at code 0 after full scale, within 0.0026 uA at every corner in the same run.
+The supply power at code 0 is higher than at full scale because the unused cells are steered to DUMP, which is fed from VDD in normal mode. That current is the design's: the cells always conduct, and in normal mode the supply carries whatever IOUT does not. With code 0 held from power-up the supply draws the same current as at code 0 after full scale, within 0.0021 uA at every corner in the same run.
 
 Characteristic curves
 ---------------------
@@ -227,7 +227,7 @@ The plots are drawn by ``doc/plots.tcl`` (``make plots``) with gnuplot from the 
 
 .. image:: plots/linearity_tt.png
 
-INL and DNL over every code at tt and IOUT 0.9 V from the model, fitted with no mismatch and given random unit mismatch of 0.8 % from seed 1 (``make records`` of 03:53 on 2026-12-22), with the blank word and after the model's own trim. Below them the model is compared with the whole macro at the 32 boundary codes with the model's fitting word (model_agree, tt sample 1, in the whole CI run of 19:24 on 2026-12-22). The records were made on the circuits before the cascode bias, comparator and ladder were mended that evening.
+INL and DNL over every code at tt and IOUT 0.9 V from the model, fitted with no mismatch and given random unit mismatch of 0.8 % from seed 1 (``make records`` of 03:53 on 2026-12-22), with the blank word and after the model's own trim. Below them the model is compared with the analog core on DC points at the 32 boundary codes with the model's fitting word (model_agree, tt sample 1, in the whole CI run of 04:23 on 2026-12-23, commit f00f8e7). The records were made on the circuits of 2026-12-22, before the cascode bias, the comparator, the ladder and the dump level were changed.
 
 .. image:: plots/montecarlo_tt.png
 
@@ -243,7 +243,7 @@ INL after trim of mismatch sample 1 against the IOUT voltage over the compliance
 
 .. image:: plots/settle_tt.png
 
-The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (settle, in the whole CI run of 19:24 on 2026-12-22). The output overshoots by 0.45 LSB at about 0.5 us and settles to 0.5 LSB in 0.21 us. The same bench gives 0.17 us at ss, where the specification judges it, and 1.67 us with an overshoot of 1.28 LSB at ff. The cascode bias line VCAS is restored within about a microsecond after the step by twelve diode stacks and held by 40 pF.
+The code 0 to 1023 step into 2 kOhm to 1.0 V with 10 pF at tt on transistors (settle, in the whole CI run of 04:23 on 2026-12-23, commit f00f8e7). The output settles to 0.5 LSB in 0.169 us and to 0.1 LSB in 1.30 us, without overshoot. The same bench gives 0.159 and 1.36 us at ss, where the specification judges it, and 0.183 and 0.75 us at ff. DUMP is held near the level of IOUT, so a cell's common node hardly moves when it is steered across. The slow tail to 0.1 LSB is VCAS recovering from the 0.08 to 0.11 V that the common node still moves at tt and ss.
 
 .. image:: plots/sequence_tt.png
 
@@ -251,7 +251,7 @@ The trim sequence of tt sample 1 on transistors (trim_sequence, in the same CI r
 
 .. image:: plots/power_tt.png
 
-Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 20:22 to 20:25 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls from 0.323 mW at code 0 to 0.085 mW at code 1023, by 15 uW for every 64 codes, because the current of the cells that are off is drawn from VDD through DUMP. That dump current is the design's. With code 0 held from power-up the supply draws what it draws at code 0 after full scale (power bench, within 0.0026 uA at every corner).
+Supply power in normal mode against a static code at tt on transistors (power_code, one signoff sim run a code from 20:22 to 20:25 on 2026-12-22, the runs that ``make power-runs`` makes). The power falls from 0.323 mW at code 0 to 0.085 mW at code 1023, by 15 uW for every 64 codes, because the current of the cells that are off is drawn from VDD through DUMP. That dump current is the design's. With code 0 held from power-up the supply draws what it draws at code 0 after full scale (power bench of the same CI run, within 0.0021 uA at every corner).
 
 Layout
 ------
