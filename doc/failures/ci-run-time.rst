@@ -102,7 +102,7 @@ What went in:
 
 - ``set xtrtol=7`` in the trim sequence's start-up file and in the control block of the function, power, compliance and power_code decks. A function run at tt gave 0.1085, 0.0084 and 0.2911 against 0.1086, 0.0083 and 0.2911 (code walk, fuse cells and fuse gain), and a power run the same full-scale and code-0 power to five digits.
 - The trim sequence's readback on dc points. After DONE the transient stops, and the same sample is opened as a dc session of the core (placed first in both decks, so its mismatch draws are the same). The sequence's word drives the trim pins as the logic passes FUSE through, each segment code is steered as the logic decodes it, and the output current is read at IOUT 0.6 and 1.2 V, the same codes and the same arithmetic as the transient windows through FUSE read before. The dc search of the same sample runs in that session too. On tt sample 2 the word, the clock count and the differing fields came out the same, the cell spread 0.0722 against 0.0726 LSB, the word's INL 0.1558 against 0.1559 LSB and its DNL 0.1364 against 0.1368 LSB, the difference being the slow tail that the 1 us windows had not waited out. The FUSE path itself is read by the function bench's rows fuse_cells and fuse_gain.
-- model_agree reads its transistor side on the dc session that fits the model, with the boundary codes steered as the logic decodes them, in place of a transient of the whole macro through FUSE.
+- model_agree reads its transistor side on the dc session that fits the model, with the boundary codes steered as the logic decodes them, in place of a transient of the whole macro through FUSE. Here the reading is not the same: on the netlists of commit fad3f80, tt samples 1 and 2 gave 0.0201 and 0.0199 LSB through the transient and 0.0006 and 0.0022 LSB on DC points (``signoff sim`` runs of 02:40 and 02:50 on 2026-12-23). The transient read each code 1 or 3 us after it was set, while the output still crept by a few nanoamperes (failure note on the settling of the model agreement), and the model is static, so the DC points are the comparison the row means; the run of the transient took about 400 s of CPU a sample and the DC one about 106 s.
 - The power and compliance decks step up to 1 us between their edges. The compliance run at ss gave 4.0 against 4.1 nA. The function deck keeps its 50 ns step, because with 1 us its fuse reading at tt moved from 0.0083 to 0.0518 LSB.
 
 The whole ``.ci/run`` of commit f00f8e7, started at 04:23 on 2026-12-23 in a fresh clone with an empty HOME (8 cores, seven simulations at a time, host-speed figure 7.0 s), exited 0 after 2,247 s with 14,149 s of CPU in its runs and a peak of 21.7 GB in use, against 3,808 s and 24,689 s for fad3f80. Its own table of CPU by bench, from samples of each simulator every 5 s, gave the six trim sequences 812 to 907 s each (5,142 s, against about 1,960 s each before), trim_temp 2,115 s and trim_inl 1,830 s for their 32 DC runs, function 1,104 s, model_agree 554 s (56 to 134 s a run, against 364 to 522 s of transient each before), settle 450 s and the planted faults about 490 s, with every other bench under 300 s.
