@@ -8,19 +8,12 @@ proc kautrim::wire::units {path} {
     set tops [dict create]
     set sources [dict create]
     foreach line [kautrim::units::subcircuit $path kautrim_array] {
-        if {![regexp -nocase {^[xm]} $line]} {
+        set device [kautrim::units::device $line]
+        if {$device eq ""} {
             continue
         }
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set nodes {}
-        set values [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set values [string tolower $key] $value
-            } elseif {[dict size $values] == 0} {
-                lappend nodes [string tolower $word]
-            }
-        }
+        lassign $device device_name nodes values
+        set nodes [lmap node $nodes {string tolower $node}]
         if {[llength $nodes] < 5 || ![string match -nocase *nfet_01v8 [lindex $nodes end]]} {
             continue
         }
@@ -31,10 +24,10 @@ proc kautrim::wire::units {path} {
         foreach key {w l} wanted [list $kautrim::units::unit_w $kautrim::units::unit_l] {
             set value [regsub -nocase {u$} [dict get $values $key] {}]
             if {![string is double -strict $value] || abs($value - $wanted) > 1e-6} {
-                error "wire: [lindex $words 0] on vg is $key=[dict get $values $key], not $wanted"
+                error "wire: $device_name on vg is $key=[dict get $values $key], not $wanted"
             }
         }
-        set name [string tolower [lindex $words 0]]
+        set name [string tolower $device_name]
 
         # an extractor may write drain and source either way round
         set pattern {^(s|u|sb)\d+$}

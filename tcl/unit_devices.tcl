@@ -50,6 +50,25 @@ proc kautrim::units::net {name} {
     return [string tolower [lindex [split [regsub {__} $name \x01] \x01] 0]]
 }
 
+# a device line of a subcircuit as its name, its nodes as written and its parameters,
+# or nothing for a line that is not a device
+proc kautrim::units::device {line} {
+    if {![regexp -nocase {^[xm]} $line]} {
+        return {}
+    }
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set nodes {}
+    set values [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set values [string tolower $key] $value
+        } elseif {[dict size $values] == 0} {
+            lappend nodes $word
+        }
+    }
+    return [list [lindex $words 0] $nodes $values]
+}
+
 # the top device of every unit: gate on vg and drain on a cell or bit net,
 # with the sign that turns its drain current into the unit's current.
 # dummies have their gate on vss and the lower device drains into the middle
@@ -60,19 +79,11 @@ proc kautrim::units::top_devices {path {name kautrim_array}} {
 
     set found {}
     foreach line [subcircuit $path $name] {
-        if {![regexp -nocase {^[xm]} $line]} {
+        set device [device $line]
+        if {$device eq ""} {
             continue
         }
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set nodes {}
-        set values [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set values [string tolower $key] $value
-            } elseif {[dict size $values] == 0} {
-                lappend nodes $word
-            }
-        }
+        lassign $device device_name nodes values
         if {[llength $nodes] < 5 || ![string match -nocase *nfet_01v8 [lindex $nodes end]]} {
             continue
         }
@@ -92,17 +103,17 @@ proc kautrim::units::top_devices {path {name kautrim_array}} {
         }
         foreach {key wanted} [list w $unit_w l $unit_l] {
             if {![dict exists $values $key]} {
-                error "garbled netlist $path: [lindex $words 0] has no $key"
+                error "garbled netlist $path: $device_name has no $key"
             }
             set value [regsub -nocase {u$} [dict get $values $key] {}]
             if {![string is double -strict $value]} {
-                error "garbled netlist $path: [lindex $words 0] has $key=[dict get $values $key]"
+                error "garbled netlist $path: $device_name has $key=[dict get $values $key]"
             }
             if {abs($value - $wanted) > 1e-6} {
-                error "[lindex $words 0] on a unit's nets is $key=$value, not $wanted"
+                error "$device_name on a unit's nets is $key=$value, not $wanted"
             }
         }
-        lappend found [list [string tolower [lindex $words 0]] [net $drain] $sign]
+        lappend found [list [string tolower $device_name] [net $drain] $sign]
     }
     return $found
 }
