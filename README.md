@@ -79,7 +79,6 @@ The figures come from the whole `.ci/run` of commit f00f8e7, started at 04:23 on
 | sequence word against the DC search (pending) | 0 fields | 4 | ss sample 1 (6 runs) |
 | room below the gain target at the fast hot crossings (pending) | 4.5 % | 0.813 | tt (1 run) |
 
-
 The misses stand in [signoff/pending](signoff/pending) with their reasons. gain_crossing_low is out of reach of a 5-bit geometric gain trim on this resistor after three recorded attempts.
 
 ## Run time
