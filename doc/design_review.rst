@@ -230,7 +230,7 @@ The comparator's noise budget, the settling at the fast corner, the main command
    * - N3
      - At ff (1.95 V, 125 C) the code 0 to 1023 step settled to 0.5 LSB in 1.669 us with an overshoot of 1.28 LSB. A switch steered to DUMP, which sat at VDD, held its common node at VDD less its gate-source voltage, so at the step every common node fell by about 0.42 V. The charge moved VCAS and the unit drains, which the extracted array couples onto VG with 3.8 pF, and VG stood 0.18 mV high for about a microsecond.
      - high
-     - A low-threshold follower (w=640 l=0.5) from VDD, with its gate on VREF in normal mode and on VSS in trim mode and joined to DUMP by a switch that opens in trim mode, holds DUMP at 0.58 to 0.73 V near the level of IOUT, so both switch sides are in triode. The step settles to 0.5 LSB in 0.174, 0.163, 0.191 and 0.187 us at tt, ss, ff and ff_high_hot, and to 0.1 LSB in 1.10, 1.15, 0.46 and 0.56 us. The tail to 0.1 LSB at tt and ss is VCAS recovering from the 0.08 to 0.11 V that the common node still moves there, and is not mended. VREF must now be present in normal mode, though it carries no current there.
+     - A low-threshold follower (w=640 l=0.5) from VDD, with its gate on VREF in normal mode and on VSS in trim mode and joined to DUMP by a switch that opens in trim mode, holds DUMP at 0.58 to 0.73 V near the level of IOUT, so both switch sides are in triode. The step settles to 0.5 LSB in 0.169, 0.159 and 0.183 us at tt, ss and ff, and to 0.1 LSB in 1.30, 1.36 and 0.75 us (whole CI run of 04:23 on 2026-12-23), and to 0.5 LSB in 0.187 us at ff_high_hot (a run before the follower's switch). The tail to 0.1 LSB at tt and ss is VCAS recovering from the 0.08 to 0.11 V that the common node still moves there, and is not mended. VREF must now be present in normal mode, though it carries no current there.
      - ``settle`` (rows ``settle_slow``, ``settle_typical``, ``settle_fast``, and ``settle_crossing`` in the crossings' configuration), which prints ``settle_tenth_us`` beside ``settle_us``; ``trim_cell`` and ``sense_leak`` for the follower in trim mode.
    * - N4
      - The DC search decided on the first stage's sign, the sequence on the whole comparator, so in the CI run of 19:24 on 2026-12-22 their words differed in up to 5 fields a sample.
