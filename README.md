@@ -1,6 +1,6 @@
 # Kautrim
 
-Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It programs a buck regulator's output voltage by sinking 0 to 127.875 uA (LSB 125 nA) from the regulator's feedback node, and it trims itself in production to hold 0.5 LSB INL. The trim is digital-assisted correction of static mismatch: a slow, accurate resistor string judges the fast current array through a comparator, and a 65-bit word that the macro writes for off-macro fuses returns on pins in normal use.
+Kautrim is a 10-bit current-sink DAC hard macro on SKY130 1.8 V devices. It programs a buck regulator's output by sinking 0 to 127.875 uA (LSB 125 nA) from its feedback node, and trims itself in production to hold 0.5 LSB INL. The trim is digital-assisted correction of static mismatch: a slow, accurate resistor string judges the fast current array through a comparator, and a 65-bit word that the macro writes for off-macro fuses returns on pins in normal use.
 
 ```
             CODE[9:0]  FUSE[64:0]  TRIM  CLK                      TRIM_WORD  DONE  TRIM_ERR
@@ -47,7 +47,7 @@ Bits 4:0 of the word hold the gain code and bits 5+4k+3:5+4k the code of MSB cel
 
 ![kautrim_array layout](doc/kautrim_array.png)
 
-The unit array with its 21 cascodes is drawn by `layout/kautrim_array.tcl`, a Magic script over the kit's nfet_01v8 generator ([doc/layout.rst](doc/layout.rst)), each MSB cell in common centroid. `signoff/kautrim_array.toml` signs it off alone (DRC in KLayout and Magic, LVS unit by unit, capacitance extraction, unit sigma on the extraction), and every macro bench simulates its extraction. Its wire resistance is extracted outside CI by `make wire-resistance`: at full scale and tt the source plane drops at most 1.15 uV and a unit source 19.2 uV against the 0.1 mV budget, and the units' own wiring lowers every unit alike by 0.042 %, a gain error (`doc/records/array_wire_tt.txt`, run of 02:16 on 2026-12-23).
+The unit array with its 21 cascodes is drawn by `layout/kautrim_array.tcl`, a Magic script over the kit's nfet_01v8 generator ([doc/layout.rst](doc/layout.rst)), each MSB cell in common centroid. `signoff/kautrim_array.toml` signs it off alone (DRC, LVS unit by unit, capacitance extraction, unit sigma), and every macro bench simulates its extraction. Its wire resistance is extracted outside CI by `make wire-resistance`: at full scale and tt the source plane drops at most 1.15 uV and a unit source 19.2 uV against the 0.1 mV budget, and the units' own wiring lowers every unit alike by 0.042 %, a gain error (`doc/records/array_wire_tt.txt`, run of 02:16 on 2026-12-23).
 
 ## Trim logic and model
 
@@ -83,7 +83,7 @@ The misses stand in [signoff/pending](signoff/pending) with their reasons. gain_
 
 ## Run time
 
-The run above printed 8 cores, 23 GB of memory, a host-speed figure of 7.0 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 2,247 s of wall time and 14,149 s of CPU, with a peak of 21.7 GB in use. That is above the 30 minutes and 10,000 s aimed at, and on two cores the CPU alone would need about 118 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
+The run above printed 8 cores, 23 GB, a host-speed figure of 7.0 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 2,247 s of wall time and 14,149 s of CPU, with a peak of 21.7 GB in use. A run of commit d488729 at 05:18 (host-speed 6.9 s) gave the same spec figures in 2,497 s and 15,614 s of CPU. Both are above the 30 minutes and 10,000 s aimed at, and on two cores their CPU alone would need 118 to 130 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
