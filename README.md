@@ -93,7 +93,7 @@ The run above printed 8 cores, 23 GB, a host-speed figure of 7.0 s (`tcl/host_sp
 | function | 3 | 357 to 382 s | 1,104 s |
 | model_agree | 6 | 56 to 134 s | 554 s |
 | settle | 3 | 147 to 153 s | 450 s |
-| planted faults, their simulations and layout | 3 | | 491 s |
+| planted faults | 3 | | 491 s |
 | every other bench and the array's configuration | | 260 s or less | 1,585 s |
 
 ## Use
