@@ -153,7 +153,9 @@ vsteer steer_source 0 pwl(0 0 0.2u 0 0.202u {vdd} 1.001u {vdd} 1.003u 0)
 rsteer steer_source steer_in 1k
 xbufsteer steer_in 0 0 vdd vdd steer sky130_fd_sc_hd__buf_1
 xswitch c iout dump steer vdd 0 kautrim_switch
-vout iout 0 0.9
+* the regulator node through the same 100 Ohm as the dc benches
+vout out 0 0.9
+rout out iout 100
 * dump bus as in kautrim_core, and the off dump devices of the other 20 switches
 cwire_dump dump 0 0.4p
 cother_dump dump 0 40f

@@ -47,9 +47,9 @@ xsecondtailen second_tail_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.
 * drifted by 0.08 mV in the last 100 ns before each decision at ss.
 xrampsink ramp_mirror vbn ramp_sink_en vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn diode, 1 uA
 xrampsinken ramp_sink_en en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrampdiode ramp_mirror ramp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrampdiode ramp_mirror ramp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one to one with the source, long for matching
 xrampsource ramp ramp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 0.15 pF, which 1 uA takes to the inverter threshold in about 120 ns
 xrampreset ramp latch_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while clk is low
 xrampoff ramp en_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and while en is low
 xrampinvp ramp_bar ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its input ramps slowly
