@@ -109,6 +109,11 @@ plots:
 		$(if $(SETTLE_RUN),-settle $(SETTLE_RUN)) $(if $(SEQUENCE_RUN),-sequence $(SEQUENCE_RUN)) \
 		$(if $(POWER_RUNS),-power $(POWER_RUNS)) $(if $(RUN_NAME),-run "$(RUN_NAME)")
 
+# outside CI: the output's settling at full scale after a supply ramp, at each corner
+.PHONY: power-up
+power-up: all
+	$(SIGNOFF) sim records/kautrim_records.toml powerup --corner tt,ss,ff -j 3 --out $(BUILD)/records/powerup
+
 # outside CI: supply power at each of POWER_CODES, one run a code
 power-runs: all
 	$(SIGNOFF) sim records/kautrim_records.toml power_code --corner $(PLOT_CORNER) --at code=$(POWER_CODES) \

@@ -12,7 +12,7 @@ set supply [kautrim::dcbench::environment SIGNOFF_VDD]
 set deck [kautrim::macro::write_deck "trim sequence on the whole macro" sequence.sp]
 
 # the transient ends with the word: its readback is made on dc points of the same sample
-set stop [expr {2.75e-6 + 103e-6}]
+set stop [expr {2.75e-6 + $kautrim::production::bias_settle + 103e-6}]
 set tester [kautrim::ngspice_tester::create $deck -stop $stop -supply $supply]
 
 # only the measured nodes are kept: a whole-circuit save grows past 4 GB by DONE
@@ -36,11 +36,8 @@ puts "clocks = $clocks"
 puts "fuse map [file join $folder fuse_map.txt]"
 
 # waveform for the datasheet's plot
-{*}$tester send "set wr_singlescale"
-set reply [{*}$tester send "wrdata [file join $folder sequence_waveform.txt] v(xdut.xcore.sense) v(xdut.cmp) v(done)"]
-if {[string trim $reply] ne ""} {
-    puts "trim_sequence: no waveform written: [string trim $reply]"
-}
+kautrim::macro::write_waveform $tester [file join $folder sequence_waveform.txt] \
+    {v(xdut.xcore.sense) v(xdut.cmp) v(done)}
 {*}$tester close
 
 # the same sample on dc points: the core is placed first in both decks, so its mismatch
@@ -48,17 +45,7 @@ if {[string trim $reply] ne ""} {
 # IOUT held at each end of the compliance range, and the word is searched again
 set session [kautrim::dcbench::open_session]
 lassign [kautrim::trim_search::decode $word] sequence_gain sequence_codes
-set codes [kautrim::linearity::segment_codes]
-set sets {}
-set spread 0.0
-foreach volts {0.6 1.2} {
-    set currents [kautrim::dcbench::code_currents $session $sequence_gain $sequence_codes $volts $codes]
-    set segments [kautrim::linearity::segments $currents]
-    lappend sets $segments
-    set cells [lindex $segments 1]
-    puts "cells of the word at $volts V [join [lmap cell $cells {format %.4f [expr {$cell * 1e6}]}]] uA"
-    set spread [expr {max($spread, [kautrim::linearity::cell_spread $cells])}]
-}
+lassign [kautrim::macro::word_readback $session $word] sets spread
 set found [kautrim::dcbench::search $session]
 {*}$session close
 

@@ -28,7 +28,7 @@ Pins
      - 1 MHz, used only in trim mode
    * - TRIM
      - in
-     - high selects trim mode; low resets the trim logic and selects FUSE
+     - high selects trim mode; low resets the trim logic and selects FUSE. It must be low while VDD ramps, for 25 us after VDD has reached 1.7 V, and for two clock periods before it rises
    * - FUSE[64:0]
      - in
      - fuse word, applied in normal mode
@@ -58,7 +58,7 @@ In trim mode (TRIM high) DUMP is switched to the sense resistor. The cell under 
 Trim sequence
 -------------
 
-TRIM must be low while VDD ramps and for two clock periods before it rises. The reset is released through two flops on CLK, and DONE rises 90 clocks after TRIM.
+TRIM must be low while VDD ramps and for at least 25 us after VDD has reached 1.7 V, because the gain search needs a settled bias (see Supply under Integration), and for two clock periods before it rises. The reset is released through two flops on CLK, and DONE rises 90 clocks after TRIM.
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +108,10 @@ Because gain bit 4 and bit 3 of every cell code are stored inverted, a blank wor
 Integration
 -----------
 
-- **Supply.** VDD of 1.7 to 1.95 V. In normal mode the macro draws the output current plus its bias (see Electrical characteristics).
+- **Supply.** VDD of 1.7 to 1.95 V. In normal mode the macro draws the output current plus its bias (see Electrical characteristics). IOUT is valid only once the bias has settled after VDD rises, and before then it can rise above full scale. After a 1 us ramp from 0 V with IREF and VREF present, IOUT at code 1023 peaks at 1.69, 2.55 and 2.68 times full scale and settles within 0.5 LSB 15.1, 17.0 and 20.2 us after VDD reaches 1.7 V at ss, tt and ff (powerup bench on nominal devices, signoff sim run of 17:28 on 2026-12-23, ``make power-up``).
 - **IREF and VREF.** IREF sets the unit current through the trimmed mirror, and VREF with the on-macro string sets the trim target, so the trimmed output scales with VREF over the string's resistance. Both must be the same in production trim and in use. VREF is loaded only while TRIM is high, but it must also be present in normal mode, where it sets the level of DUMP through a gate.
 - **Fuses.** The 65 bits of TRIM_WORD are blown as read when DONE is high and TRIM_ERR is low, and return on FUSE[64:0]. An unprogrammed fuse reads 0.
-- **Production procedure.** The Tcl package ``kautrim::production`` in ``tcl/`` drives the part through a tester interface: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word and TRIM_ERR, writes the fuse map, applies the word on FUSE and lowers TRIM. It fails after 100 clocks without DONE, rejects a word flagged by TRIM_ERR, and writes no map when a pin or the word cannot be read.
+- **Production procedure.** The Tcl package ``kautrim::production`` in ``tcl/`` drives the part through a tester interface. Started once VDD has reached 1.7 V, it holds TRIM low for 25 us, the last two clock periods of it clocked, raises it, clocks until DONE, reads the word and TRIM_ERR, writes the fuse map, applies the word on FUSE and lowers TRIM. It fails after 100 clocks without DONE, rejects a word flagged by TRIM_ERR, and writes no map when a pin or the word cannot be read.
 - **Output.** IOUT must stay within 0.6 to 1.2 V. The benches load it with 2 kOhm to 1.0 V and 10 pF for settling.
 
 Behavioural model

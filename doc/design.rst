@@ -23,7 +23,7 @@ Steering switch
 Bias and gain trim
 ------------------
 
-``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 112 + (31 - k) unit devices and whose output side holds 117 + k, so the gain (117 + k)/(143 - k) is one at code 13 and runs from 0.82 of it at code 0 to 1.32 at code 31 in geometric steps of 1.52 to 1.57 %. The range is placed off centre because the string's segment, and with it the trim target, moves further up at ss with low resistance and -40 C (21 %) than down at ff with high resistance and 125 C (17 %), while the unit current at mid gain sits about 3 % low at the cold end. Reset and a blank fuse word still select code 16, the middle of the range, which is 4.7 % above ratio one. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout.
+``kautrim_bias`` mirrors IREF through a trim mirror whose input side holds 112 + (31 - k) unit devices and whose output side holds 117 + k, so the gain (117 + k)/(143 - k) is one at code 13 and runs from 0.82 of it at code 0 to 1.32 at code 31 in geometric steps of 1.52 to 1.57 %. The range is placed off centre because the string's segment, and with it the trim target, moves further up at ss with low resistance and -40 C (21 %) than down at ff with high resistance and 125 C (17 %), while the unit current at mid gain sits about 3 % low at the cold end. Reset and a blank fuse word still select code 16, the middle of the range, which is 4.7 % above ratio one. The trimmed current feeds a reference of 64 array units under a copy of the array cascode. A low-threshold follower drives the unit gate line from the reference drain, and an RC zero on that drain holds the loop's phase margin above 60 degrees with the whole gate line as load. The bias also makes the cascode gate voltage VCAS and the comparator's tail bias VBN. The loop carries a 0 V source in series with the follower gate, which the ``bias_loop`` bench uses to break the loop by Tian's method. It is a wire in layout. The follower pulls the gate line up hard but down only through its 6 uA sink. At power-up the loop stays open until VCAS has risen, so the gate line overshoots and then slews back, and IOUT settles 15 to 20 us after VDD reaches 1.7 V (datasheet, Integration). That sets the time for which TRIM must stay low after power-up.
 
 VCAS comes from twelve parallel stacks, each a diode of eight cascode fingers at 125 nA a finger over a long triode device that sets the unit drain voltage, and a 40 pF MIM capacitor holds the line. At a code step every cascode drain moves from DUMP to IOUT, and the charge that couples onto the 21 cascode gates moves VCAS. The capacitor keeps that dip near 3 mV, and the stacks restore it within about a microsecond. A single stack of 1 uA left an overshoot of 1.1 LSB at tt that crept back over microseconds. The unit drains follow VCAS, and the array's wiring couples them onto the gate line, where 0.12 mV is one LSB at full scale, so the charge is kept small at its source as well: DUMP is held near the level of IOUT (see Trim reference), and a cascode drain moves by about 0.1 V or less when its cell is steered, not by 0.2 to 0.4 V.
 
@@ -44,7 +44,7 @@ Comparator
 Trim logic
 ----------
 
-``rtl/kautrim_ctrl.sv`` decodes the code, multiplexes FUSE in normal mode and runs the trim sequence in trim mode. TRIM low resets the logic at once, and the reset is released through two flops on CLK. TRIM must be low while VDD ramps and for two clock periods before it rises, and the production procedure holds it so. A state outside the sequence (codes 6 and 7) returns to the start on the next clock. The gain is searched by successive approximation on cell 0 held at code 4, with 3 clocks for bits 4, 1 and 0 and 5 clocks for bits 3 and 2, then each cell is searched at one clock a bit. The mean cell code, rounded half up, is moved back to 8, and DONE rises 90 clocks after TRIM with TRIM_ERR when a search ended at an end code or a cell code had to be clamped to 0 or 15 by that shift. In ngspice the logic runs in d_cosim on Icarus behind ``rtl/kautrim_ctrl_cosim.sv``, and ``spice/kautrim_logic.spice`` drives every output through a kit buffer (sky130_fd_sc_hd__buf_1).
+``rtl/kautrim_ctrl.sv`` decodes the code, multiplexes FUSE in normal mode and runs the trim sequence in trim mode. TRIM low resets the logic at once, and the reset is released through two flops on CLK. TRIM must be low while VDD ramps, for 25 us after VDD has reached 1.7 V and for two clock periods before it rises, and the production procedure holds it so. A state outside the sequence (codes 6 and 7) returns to the start on the next clock. The gain is searched by successive approximation on cell 0 held at code 4, with 3 clocks for bits 4, 1 and 0 and 5 clocks for bits 3 and 2, then each cell is searched at one clock a bit. The mean cell code, rounded half up, is moved back to 8, and DONE rises 90 clocks after TRIM with TRIM_ERR when a search ended at an end code or a cell code had to be clamped to 0 or 15 by that shift. In ngspice the logic runs in d_cosim on Icarus behind ``rtl/kautrim_ctrl_cosim.sv``, and ``spice/kautrim_logic.spice`` drives every output through a kit buffer (sky130_fd_sc_hd__buf_1).
 
 The logic is verified on its own in Icarus by ``benches/logic_bench.tcl`` and ``benches/logic_reset.tcl``, both around ``benches/logic_tb.sv``. Its analog part is a behavioural model with the same equations as the Tcl model that ``tcl/logic_sim.tcl`` searches with ``tcl/trim_search.tcl``, so that each case's word from the RTL can be compared with the Tcl search of the same cells, offset and target (cases in ``tests/cases/logic_cases.txt``). The comparator decides on the falling edge, as on transistors. Power-up is modelled by depositing a state and random register contents while TRIM is still unknown, then driving TRIM low, because the RTL's asynchronous reset acts on the edge. ``benches/logic_flow.tcl`` runs the kit's stock OpenROAD flow on ``kautrim_ctrl`` with ``flow/config.mk`` and ``flow/kautrim_ctrl.sdc`` at one thread and times the routed design again at both libraries with its extracted wires. The flow's slow library is ss at -40 C and 1.60 V, below the macro's 1.7 V, because the kit's standard cells have none at 1.7 V, and at 1.60 V they are slower cold than at 100 C. Its fast library is ff at 100 C and 1.95 V, faster than ff at -40 C (an inverter's smallest rise delay is 18.2 ps against 20.4 ps), so hold is judged where it is tightest.
 
@@ -68,6 +68,6 @@ Verification
 
 Every row of the specification and of the project's own configuration is held by ``signoff run signoff/kautrim.toml`` at tt, ss and ff, and the drawn array's own figures by ``signoff run signoff/kautrim_array.toml``. Every bench that holds the array simulates its extracted netlist. That netlist is Magic's flat extraction with wiring capacitance, less the 330 dummy units, whose every terminal is on VSS, and with the fingers of each cascode joined into one device of nf fingers as the schematic writes them (``tcl/extracted_netlist.tcl``). It holds the schematic's 2,067 devices against 2,634 in the raw extraction, so a run that holds the core carries 567 fewer device models, about 0.8 MB each. The dummies carry no current, and the joined fingers describe each cascode as the schematic does, with one mismatch draw for the whole device.
 
-Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the second stage's differential output, so that both stages' offsets count as they do in the macro. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for two clocks, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. The word's readback is then made on DC points of the same mismatch sample, with the core placed first in both decks so that its draws are the same: the word drives the trim pins as the logic passes FUSE through, IOUT is held at 0.6 V and at 1.2 V through 100 Ohm, CODE steps through zero, each binary bit alone and each thermometer step as the logic decodes them, and the cell spread and that word's own INL and DNL come from those 22 currents. The same session then runs the DC search of that sample for the comparison of the words. The FUSE path of the logic is read by the function bench (rows fuse_cells and fuse_gain).
+Linearity on transistors comes from segment currents at IOUT = 0.6 V and 1.2 V, by superposition. In ``trim_inl`` and ``trim_temp`` the trim search runs in Tcl on DC operating points of the analog core, bit for bit as the logic does it, and decides on the sign of the second stage's differential output, so that both stages' offsets count as they do in the macro. ``trim_sequence`` runs the production procedure on the whole macro in a transient: it holds TRIM low for 25 us, the last two clock periods of it clocked, raises it, clocks until DONE, reads the word, writes it to the FUSE pins, lowers TRIM and stops the clock. The word's readback is then made on DC points of the same mismatch sample, with the core placed first in both decks so that its draws are the same: the word drives the trim pins as the logic passes FUSE through, IOUT is held at 0.6 V and at 1.2 V through 100 Ohm, CODE steps through zero, each binary bit alone and each thermometer step as the logic decodes them, and the cell spread and that word's own INL and DNL come from those 22 currents. The same session then runs the DC search of that sample for the comparison of the words. ``trim_powerup`` runs the same procedure from a 1 us supply ramp with no initial condition, IREF and VREF present from the start, and reads its word's cell spread the same way. The FUSE path of the logic is read by the function bench (rows fuse_cells and fuse_gain).
 
 The crossings of the specification's ranges that the three corners leave out are run outside CI by ``make crossings`` with ``crossings/kautrim_crossings.toml``, and the gain range is held at them in CI by the ``gain_crossing`` bench, which rewrites the model header to the kit's own files for each crossing. Their results, failures too, are recorded in the design notes under Crossings of the specification's ranges.

@@ -206,7 +206,7 @@ The findings that the drawn array, the model and the crossings had left open wer
 Review of the decision noise, the settling tail and the run time
 ----------------------------------------------------------------
 
-The comparator's noise budget, the settling at the fast corner, the main command and the CPU time of the whole sign-off were read again before the comparator and the ladder are drawn. Findings N1 to N5 and U1 are the result. No limit was eased.
+The comparator's noise budget, the settling at the fast corner, the main command and the CPU time of the whole sign-off were read again before the comparator and the ladder are drawn. Findings N1 to N5 and U1 are the result, and N6 came later from a trim run after a supply ramp. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,8 @@ The comparator's noise budget, the settling at the fast corner, the main command
      - medium
      - The job passes when every sample's own trim finished with DONE within 100 clocks, TRIM_ERR low and a fuse map written, and prints each sample's clock count, word and fuse map path. signoff draws mismatch in two samples at the least, so it runs samples 1 and 2 side by side.
      - ``tests/production.test`` (``run_result``); ``make sequence``.
+   * - N6
+     - A trim started two clocks after a 1 us supply ramp, on a gate line still slewing, ended with TRIM_ERR at tt.
+     - high
+     - TRIM stays low 25 us after VDD reaches 1.7 V.
+     - ``trim_powerup`` rows; failure note on the trim after power-up.

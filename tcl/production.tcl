@@ -2,15 +2,22 @@ source [file join [file dirname [info script]] trim_search.tcl]
 
 namespace eval kautrim::production {
     variable clock_limit 100
+
+    # the bias settles within about 20 us of VDD reaching 1.7 V, so TRIM is held low for
+    # 25 us from the start, the last two clock periods of it clocked
+    variable bias_settle 23e-6
 }
 
 package provide kautrim::production 1.0
 
 proc kautrim::production::run {tester fuse_map} {
     variable clock_limit
+    variable bias_settle
 
-    # trim, after two clocks with TRIM low so that the reset has run through its two flops
+    # trim, once the bias has settled and after two clocks with TRIM low so that the reset
+    # has run through its two flops
     {*}$tester lower_trim
+    {*}$tester settle $bias_settle
     {*}$tester clock 2
     {*}$tester raise_trim
     set clocks 0
@@ -33,7 +40,8 @@ proc kautrim::production::run {tester fuse_map} {
     }
     if {[checked_pin $tester trim_err]} {
         stop $tester
-        error "run: TRIM_ERR asserted, word $word rejected after $clocks clocks"
+        error "run: TRIM_ERR asserted, word $word rejected after $clocks clocks" {} \
+            [list KAUTRIM TRIM_ERR $word $clocks]
     }
     write_fuse_map $fuse_map $word $clocks
 

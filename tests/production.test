@@ -76,16 +76,16 @@ test run-order {the fuse word is applied before TRIM falls and the clock stops} 
     list [fake_calls] $fake(clocks)
 } -cleanup {
     file delete $map
-} -result [list [list lower_trim raise_trim word [list apply_fuse $word] lower_trim stop_clock] 91]
+} -result [list [list lower_trim {settle 23e-6} raise_trim word [list apply_fuse $word] lower_trim stop_clock] 91]
 
-test run-reset {TRIM is held low for two clocks before it rises} -setup {
+test run-reset {TRIM is held low while the bias settles and for two clocks before it rises} -setup {
     fake_reset 91 0 $word
 } -body {
     kautrim::production::run fake_tester $map
-    list [lrange $fake(log) 0 2] $fake(idle)
+    list [lrange $fake(log) 0 3] $fake(idle)
 } -cleanup {
     file delete $map
-} -result [list {lower_trim {clock 2} raise_trim} 2]
+} -result [list {lower_trim {settle 23e-6} {clock 2} raise_trim} 2]
 
 test run-map {the fuse map holds each field and the word} -setup {
     fake_reset 91 0 $word
@@ -108,7 +108,7 @@ test run-late {DONE at clock 101 fails after exactly 100 clocks} -setup {
     fake_reset 101 0 $word
 } -body {
     list [catch {kautrim::production::run fake_tester $map} message] $message $fake(clocks) [fake_calls]
-} -result {1 {run: DONE not asserted within 100 clocks} 100 {lower_trim raise_trim lower_trim stop_clock}}
+} -result {1 {run: DONE not asserted within 100 clocks} 100 {lower_trim {settle 23e-6} raise_trim lower_trim stop_clock}}
 
 test run-never {a part that never finishes fails and writes no map} -setup {
     fake_reset 0 0 $word
@@ -121,7 +121,14 @@ test run-rejected {TRIM_ERR rejects the word, applies no fuse and writes no map}
 } -body {
     list [catch {kautrim::production::run fake_tester $map} message] \
         [string match *rejected* $message] [fake_calls] [file exists $map]
-} -result {1 1 {lower_trim raise_trim word lower_trim stop_clock} 0}
+} -result {1 1 {lower_trim {settle 23e-6} raise_trim word lower_trim stop_clock} 0}
+
+test run-rejected-code {a word rejected by TRIM_ERR comes with the word and its clocks} -setup {
+    fake_reset 91 1 $word
+} -body {
+    catch {kautrim::production::run fake_tester $map} message options
+    dict get $options -errorcode
+} -result [list KAUTRIM TRIM_ERR $word 91]
 
 test run-short-word {a 64-bit word from the tester fails} -setup {
     fake_reset 91 0 [string range $word 1 end]

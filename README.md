@@ -33,7 +33,7 @@ In trim mode (TRIM high) DUMP is switched to the sense node, four string segment
 | IREF | in | reference current, 8 uA nominal, sunk by the macro |
 | VREF | in | trim string reference, 1.2 V nominal; must be present in normal mode too, where it sets the level of DUMP through a gate; loaded only in trim mode |
 | CLK | in | 1 MHz, used only in trim mode |
-| TRIM | in | high selects trim mode; low resets the trim logic and selects FUSE. TRIM must be low while VDD ramps and for two clock periods before it rises |
+| TRIM | in | high selects trim mode; low resets the trim logic and selects FUSE. TRIM must be low while VDD ramps, for 25 us after VDD has reached 1.7 V and for two clock periods before it rises |
 | FUSE[64:0] | in | fuse word, applied in normal mode |
 | IOUT | out | sink current, compliance 0.6 to 1.2 V |
 | TRIM_WORD[64:0] | out | trim word, valid when DONE is high |
@@ -51,7 +51,7 @@ The unit array with its 21 cascodes is drawn by `layout/kautrim_array.tcl`, a Ma
 
 ## Trim logic and model
 
-The trim logic (`rtl/kautrim_ctrl.sv`) is verified in Icarus around a behavioural model of the analog part (logic_bench, nine cases against the Tcl search of `tcl/trim_search.tcl`), by a reset test of every state at six clock phases (logic_reset), and by the kit's stock OpenROAD flow, timed at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate (logic_flow). The production procedure is the Tcl package `kautrim::production`, which drives TRIM and CLK through a tester interface, fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR and writes the fuse map (`kautrim::production::run $tester fuse_map.txt`).
+The trim logic (`rtl/kautrim_ctrl.sv`) is verified in Icarus around a behavioural model of the analog part (logic_bench, nine cases against the Tcl search of `tcl/trim_search.tcl`), by a reset test of every state at six clock phases (logic_reset), and by the kit's stock OpenROAD flow, timed at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V with a 5 % derate (logic_flow). The production procedure is the Tcl package `kautrim::production`, which drives TRIM and CLK through a tester interface, holds TRIM low for 25 us before the trim, fails when DONE has not risen after 100 clocks, rejects a word with TRIM_ERR and writes the fuse map (`kautrim::production::run $tester fuse_map.txt`).
 
 `model/kautrim.va` is a static Verilog-A model of the macro in normal mode, compiled with OpenVAF. It sums each cell's current at trim code 0 and its four trim pieces, each binary bit and code 0, scales them by the gain code and gives each segment its own output conductance. Its parameters come from DC block runs of the core at the corner and sample being judged (`tcl/model_fit.tcl`). model_agree compares its end-point INL at codes 0, 64k - 1, 64k and 1023 with the same codes of the core on DC points, and model_trim runs the macro's search on the model. `make records` writes longer records on the model into `doc/records`.
 
@@ -108,7 +108,7 @@ It runs the production procedure on mismatch samples 1 and 2 side by side (signo
 
 which runs the tcltest suite and then `signoff run` whole on `signoff/kautrim.toml` (the macro) and `signoff/kautrim_array.toml` (the drawn array). `.ci/run` sets `JOBS`, the simulations at a time, to the host's cores or to the runs of about 3.3 GB that its memory holds, whichever is fewer.
 
-Outside CI, `make crossings` runs each block's shortest bench and the whole trim sequence at the crossings of the specification's ranges that the three corners leave out ([doc/crossings.rst](doc/crossings.rst)), `make wire-resistance` extracts the array with wire resistance and measures its source plane, `make records` writes the model's records, `make power-runs` the supply power at 19 static codes, and `make plots` draws the datasheet's plots with gnuplot from those records and from run folders of model_agree, settle and trim_sequence (for example `make plots SETTLE_RUN=DIR`). `make layout` draws the array.
+Outside CI, `make crossings` runs each block's shortest bench and the whole trim sequence at the crossings of the specification's ranges that the three corners leave out ([doc/crossings.rst](doc/crossings.rst)), `make wire-resistance` extracts the array with wire resistance and measures its source plane, `make records` writes the model's records, `make power-runs` the supply power at 19 static codes, `make power-up` the output's settling at full scale after a supply ramp at the three corners, and `make plots` draws the datasheet's plots with gnuplot from those records and from run folders of model_agree, settle and trim_sequence (for example `make plots SETTLE_RUN=DIR`). `make layout` draws the array.
 
 `signoff` is the project's sign-off tool and must be installed: the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in [signoff/pending](signoff/pending), which also lists every part of the specification that is not built yet.
 
