@@ -68,7 +68,7 @@ The gain search ended at code 5 of 0 to 31 (ratio one is code 13), every cell at
 Decision noise at the crossings
 -------------------------------
 
-The comparator's noise at the decision (bench ``comparator_decision``, one .noise run of the trim-mode path over the fraction of the settled signal that the latch input holds at the falling edge after a whole-cell step) is a row at the crossings too, ``comparator_noise_crossing``. Run: ``signoff sim crossings/kautrim_crossings.toml comparator_decision -j 3``, 2026-12-23 at 04:22 UTC, on the tree of commit f00f8e7, nominal devices, 40 s of wall time for the three runs.
+The comparator's noise at the decision (bench ``comparator_decision``, one .noise run of the trim-mode path with the gate line and VREF noiseless, over the fraction of the settled signal that the latch input holds at the falling edge after a whole-cell step) is a row at the crossings too, ``comparator_noise_crossing``. Run: ``signoff sim crossings/kautrim_crossings.toml comparator_decision -j 3``, 2026-12-23 at 04:22 UTC, on the tree of commit f00f8e7, nominal devices, 40 s of wall time for the three runs.
 
 =====================================  ============  ============  ============  ======================
 Figure                                 ss_low_cold   ff_high_hot   ff_high_hot   Limit

@@ -198,7 +198,7 @@ The figures come from the whole CI run of 04:23 on 2026-12-23 (commit f00f8e7), 
      - 1.2 to 1.6 %
      - 1.52 to 1.57 %
    * - comparator noise at the decision
-     - trim-mode path, estimated from .noise over the settled fraction, every corner
+     - trim-mode path, gate line and VREF noiseless, estimated from .noise over the settled fraction, every corner
      - 100 uV
      - 95.1 uV
    * - trim logic timing

@@ -39,7 +39,7 @@ Below the lower pfet a low-threshold nfet follower (w=640 l=0.5) with its gate o
 Comparator
 ----------
 
-``kautrim_comparator`` has two resistor-loaded NMOS gain stages, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. The first stage's pair is w=80 l=0.5 at 15 uA a side, wide and short for gm at the area of the former w=20 l=2 pair, with 27 kOhm loads and 37 x 37 um MIM filter capacitors; the second stage is w=20 l=2 at 5 uA a side with 80 kOhm loads and 20 x 20 um capacitors. The gain ahead of the latch is about 80 at tt (40 at ff, 141 at ss), and the latch pair is w=8 l=1 with a weak tail, so the latch's own offset refers 0.051 mV sigma to the input over 8 samples at tt (0.069 mV before the first stage changed, over draws that the new devices partly deal anew). The outputs of both stages are shorted after every rising edge of CLK and released when an 8.5 x 8.5 um MIM capacitor, held at VSS while CLK is low and charged by one VBN diode's current through a PMOS mirror, crosses a long inverter's threshold: 112 to 143 ns after the edge at the corners and the crossings, with no resistor in the delay, so the release does not come later where the resistors are high and hot and the filter poles slowest. The VBN device's drain sits on the PMOS diode, so the ramp does not kick VBN and through it the gate line. The stages thus never carry their limiting from the clock before to the falling edge, and at the falling edge the latch input holds 87 to 99 % of its settled value (``benches/comparator_decision.sp``). At ss the sense node is within 0.003 mV of its final value at the release; at the fast hot crossings with high resistance it is still 3 to 5 mV away, which the first stage carries linearly, so the first decision after a whole-cell step reads up to 0.2 mV low there, and about 0.1 mV low at ss on the core, where the step also moves the gate line. The trim sequence never decides after a whole-cell step, because the dump moves from one cell to the next on one edge. At DC the short is open whatever the clock level, so the DC search reads the first stage as before. The noise at the decision, from one .noise run of the trim-mode path with the cell under test over the settled fraction, is 82 uV at tt, 77 uV at ss, 95 uV at ff and 78 to 98 uV at the crossings (notes on the reset release and on the comparator noise without the cell under test). Every decision sees 500 ns of settling after the rising edge that changed the array. While EN is low, en_bar holds q low through a third input of the NOR on the q side, so the set-reset latch and the output buffer rest in a defined state in normal mode and OUT is low. SENSE_EN rises just after a rising edge of CLK, so the reset is released half a clock before the first decision.
+``kautrim_comparator`` has two resistor-loaded NMOS gain stages, a StrongARM latch that evaluates on the falling edge of CLK, and a NOR set-reset latch fed through matched inverters. Its inputs are the tap (inp) and the sense node (inn), so its output is high when the cell current is above target. The first stage's pair is w=80 l=0.5 at 15 uA a side, wide and short for gm at the area of the former w=20 l=2 pair, with 27 kOhm loads and 37 x 37 um MIM filter capacitors; the second stage is w=20 l=2 at 5 uA a side with 80 kOhm loads and 20 x 20 um capacitors. The gain ahead of the latch is about 80 at tt (40 at ff, 141 at ss), and the latch pair is w=8 l=1 with a weak tail, so the latch's own offset refers 0.051 mV sigma to the input over 8 samples at tt (0.069 mV before the first stage changed, over draws that the new devices partly deal anew). The outputs of both stages are shorted after every rising edge of CLK and released when an 8.5 x 8.5 um MIM capacitor, held at VSS while CLK is low and charged by one VBN diode's current through a PMOS mirror, crosses a long inverter's threshold: 112 to 143 ns after the edge at the corners and the crossings, with no resistor in the delay, so the release does not come later where the resistors are high and hot and the filter poles slowest. The VBN device's drain sits on the PMOS diode, so the ramp does not kick VBN and through it the gate line. The stages thus never carry their limiting from the clock before to the falling edge, and at the falling edge the latch input holds 87 to 99 % of its settled value (``benches/comparator_decision.sp``). At ss the sense node is within 0.003 mV of its final value at the release; at the fast hot crossings with high resistance it is still 3 to 5 mV away, which the first stage carries linearly, so the first decision after a whole-cell step reads up to 0.2 mV low there, and about 0.1 mV low at ss on the core, where the step also moves the gate line. The trim sequence never decides after a whole-cell step, because the dump moves from one cell to the next on one edge. At DC the short is open whatever the clock level, so the DC search reads the first stage as before. The noise at the decision, from one .noise run of the trim-mode path with the cell under test over the settled fraction, with the gate line and VREF noiseless, is 82 uV at tt, 77 uV at ss, 95 uV at ff and 78 to 98 uV at the crossings (notes on the reset release and on the comparator noise without the cell under test). Every decision sees 500 ns of settling after the rising edge that changed the array. While EN is low, en_bar holds q low through a third input of the NOR on the q side, so the set-reset latch and the output buffer rest in a defined state in normal mode and OUT is low. SENSE_EN rises just after a rising edge of CLK, so the reset is released half a clock before the first decision.
 
 Trim logic
 ----------

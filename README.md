@@ -73,7 +73,7 @@ The figures come from the whole `.ci/run` of commit f00f8e7, started at 04:23 on
 | code walk, whole macro with its logic, every corner | 0.5 LSB | 0.1361 | ff (3 runs) |
 | bias loop phase margin | 60 deg | 65.23 | ss (3 runs) |
 | model against transistors at the 32 boundary codes | 0.1 LSB | 0.0031 | tt sample 1 (6 runs) |
-| comparator noise at the decision | 100 uV | 95.07 | ff (3 runs) |
+| comparator noise at the decision, gate line and VREF noiseless | 100 uV | 95.07 | ff (3 runs) |
 | settling to 0.5 LSB, tt | 2 us | 0.1694 | tt (1 run) |
 | settling to 0.5 LSB, ff | 2 us | 0.1829 | ff (1 run) |
 | sequence word against the DC search (pending) | 0 fields | 4 | ss sample 1 (6 runs) |
