@@ -140,7 +140,7 @@ The parameters of a given corner and mismatch sample are fitted from DC runs of 
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 04:23 on 2026-12-23 (commit f00f8e7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The model rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits of that day, before the cascode bias, the comparator, the ladder and the dump level were changed.
+The figures come from the whole CI run of 18:37 on 2026-12-23 (commit 617fba7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The model rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits of that day, before the cascode bias, the comparator, the ladder and the dump level were changed.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +189,10 @@ The figures come from the whole CI run of 04:23 on 2026-12-23 (commit f00f8e7), 
      - the sequence's word on DC points of the same sample, every corner
      - 0.25 LSB
      - 0.084 LSB
+   * - trim after power-up
+     - 1 us supply ramp from 0 V, TRIM raised 25 us after VDD reached 1.7 V, every corner, 2 samples each
+     - TRIM_ERR low, 0.25 LSB cell spread
+     - TRIM_ERR low, 0.086 LSB
    * - INL and DNL of the trimmed word
      - as above, IOUT 0.6 and 1.2 V
      - 0.5 LSB

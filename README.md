@@ -57,7 +57,7 @@ The trim logic (`rtl/kautrim_ctrl.sv`) is verified in Icarus around a behavioura
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit f00f8e7, started at 04:23 on 2026-12-23 in a fresh clone with an empty HOME, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It exited 0. `signoff/kautrim_array.toml` ended SIGNOFF PASS, and the macro's configuration SIGNOFF OPEN, with 42 of its 44 spec items passed, the two pending rows missed as listed, and its three planted faults caught. The array is the extracted layout and every other block the schematic. Each figure is the worst over the corners and samples its row names.
+The figures come from the whole `.ci/run` of commit 617fba7, started at 18:37 on 2026-12-23 in a fresh clone with an empty HOME, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It exited 0. `signoff/kautrim_array.toml` ended SIGNOFF PASS, and the macro's configuration SIGNOFF OPEN, with 44 of its 46 spec items passed, the two pending rows missed as listed, and its three planted faults caught. The array is the extracted layout and every other block the schematic. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -69,6 +69,8 @@ The figures come from the whole `.ci/run` of commit f00f8e7, started at 04:23 on
 | settling to 0.5 LSB, code 0 to 1023 into 2 kOhm and 10 pF, ss | 2 us | 0.1593 | ss (1 run) |
 | trim sequence, whole macro, clocks | 100 | 90 | every one of 6 runs |
 | cell spread after the sequence | 0.25 LSB | 0.0838 | ss sample 2 (6 runs) |
+| trim after a 1 us supply ramp, TRIM 25 us after VDD at 1.7 V, TRIM_ERR | 0 runs | 0 | every one of 6 runs |
+| cell spread after that trim | 0.25 LSB | 0.0859 | tt sample 1 (6 runs) |
 | supply power, normal mode, full scale, tt | 0.2 mW | 0.08454 | tt (1 run) |
 | code walk, whole macro with its logic, every corner | 0.5 LSB | 0.1361 | ff (3 runs) |
 | bias loop phase margin | 60 deg | 65.23 | ss (3 runs) |
@@ -83,18 +85,19 @@ The misses stand in [signoff/pending](signoff/pending) with their reasons. gain_
 
 ## Run time
 
-The run above printed 8 cores, 23 GB, a host-speed figure of 7.0 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 2,247 s of wall time and 14,149 s of CPU, with a peak of 21.7 GB in use. A run of commit d488729 at 05:18 (host-speed 6.9 s) gave the same spec figures in 2,497 s and 15,614 s of CPU. Both are above the 30 minutes and 10,000 s aimed at, and on two cores their CPU alone would need 118 to 130 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
+The run above printed 8 cores, 23 GB, a host-speed figure of 10.1 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 3,359 s of wall time and 21,567 s of CPU, with a peak of 21.8 GB in use. The whole run of commit f00f8e7 at 04:23, before the trim after power-up was added, gave the same figures for every other row in 2,247 s and 14,149 s of CPU at a host-speed of 7.0 s. Both are above the 30 minutes and 10,000 s aimed at, and on two cores the CPU of the run above alone would need 180 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| trim_sequence | 6 | 812 to 907 s | 5,142 s |
-| trim_temp | 16 | 93 to 185 s | 2,115 s |
-| trim_inl | 16 | 86 to 136 s | 1,830 s |
-| function | 3 | 357 to 382 s | 1,104 s |
-| model_agree | 6 | 56 to 134 s | 554 s |
-| settle | 3 | 147 to 153 s | 450 s |
-| planted faults | 3 | | 491 s |
-| every other bench and the array's configuration | | 260 s or less | 1,585 s |
+| trim_sequence | 6 | 961 to 1,063 s | 6,079 s |
+| trim_powerup | 6 | 766 to 1,006 s | 5,357 s |
+| trim_temp | 16 | 100 to 216 s | 2,448 s |
+| trim_inl | 16 | 95 to 154 s | 2,062 s |
+| function | 3 | 401 to 416 s | 1,219 s |
+| model_agree | 6 | 54 to 132 s | 565 s |
+| settle | 3 | 150 to 181 s | 490 s |
+| planted faults | 3 | | 616 s |
+| every other bench and the array's configuration | | 201 s or less | 1,716 s |
 
 ## Use
 

@@ -2,6 +2,10 @@
 
 This record keeps the results and run times of earlier whole CI runs. Those of 2026-12-22 were moved here unchanged from the README of commit fad3f80, so their links and the sections they name are those of that README. The README gives the results of the latest whole run.
 
+## Whole CI run of 04:23 on 2026-12-23
+
+The whole `.ci/run` of commit f00f8e7, in a fresh clone with an empty HOME, printed 8 cores, 23 GB, a host-speed figure of 7.0 s and seven simulations at a time, and exited 0 after 2,247 s with 14,149 s of CPU in its runs and a peak of 21.7 GB in use. `signoff/kautrim_array.toml` passed (SIGNOFF PASS) and the macro's configuration ended SIGNOFF OPEN with 42 of its 44 spec items passed, the pending rows gain_crossing_low (0.813 %) and sequence_word (0 to 4 fields) missed as listed, and the three planted faults caught. It held no trim after power-up. Every spec figure it shares with the run of 18:37 that day (commit 617fba7) came out the same. Its CPU by bench, from `.ci/run`'s own table: trim_sequence 5,142 s (812 to 907 s a run), trim_temp 2,115 s, trim_inl 1,830 s, function 1,104 s, model_agree 554 s, settle 450 s, the planted faults 491 s, and every other bench and the array's configuration 1,585 s, none over 260 s a run.
+
 ## Whole CI run of 03:28 on 2026-12-23
 
 The whole `.ci/run` of commit fe545f1, in a fresh clone with an empty HOME, printed 8 cores, 23 GB, a host-speed figure of 7.4 s and seven simulations at a time, and exited 2 after 2,688 s with 16,970 s of CPU in its runs and a peak of 21.6 GB in use. `signoff/kautrim_array.toml` passed (SIGNOFF PASS) and the macro's configuration failed (SIGNOFF FAIL, 40 of 44 spec items) on two items that were not pending:
