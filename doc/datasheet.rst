@@ -190,7 +190,7 @@ The figures come from the whole CI run of 18:37 on 2026-12-23 (commit 617fba7), 
      - 0.25 LSB
      - 0.084 LSB
    * - trim after power-up
-     - 1 us supply ramp from 0 V, TRIM raised 25 us after VDD reached 1.7 V, every corner, 2 samples each
+     - 1 us supply ramp from 0 V, TRIM raised 25.05 to 25.18 us after VDD reached 1.7 V, every corner, 2 samples each
      - TRIM_ERR low, 0.25 LSB cell spread
      - TRIM_ERR low, 0.086 LSB
    * - INL and DNL of the trimmed word
