@@ -3,8 +3,9 @@ source [file join [file dirname [info script]] trim_search.tcl]
 namespace eval kautrim::production {
     variable clock_limit 100
 
-    # the bias settles within about 20 us of VDD reaching 1.7 V, so TRIM is held low for
-    # 25 us from the start, the last two clock periods of it clocked
+    # the output settles within 20.2 us of VDD reaching 1.7 V after a 1 us ramp (powerup
+    # bench at ff, the slowest corner), so TRIM is held low for 25 us from the start, the
+    # last two clock periods of it clocked
     variable bias_settle 23e-6
 }
 

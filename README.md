@@ -96,7 +96,7 @@ The run above printed 8 cores, 23 GB, a host-speed figure of 10.1 s (`tcl/host_s
 | function | 3 | 401 to 416 s | 1,219 s |
 | model_agree | 6 | 54 to 132 s | 565 s |
 | settle | 3 | 150 to 181 s | 490 s |
-| planted faults | 3 | | 616 s |
+| planted faults, 3 in the macro's configuration and 1 in the array's | 4 | | 616 s |
 | every other bench and the array's configuration | | 201 s or less | 1,716 s |
 
 ## Use
