@@ -140,7 +140,7 @@ The parameters of a given corner and mismatch sample are fitted from DC runs of 
 Electrical characteristics
 --------------------------
 
-The figures come from the whole CI run of 18:37 on 2026-12-23 (commit 617fba7), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The model rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits of that day, before the cascode bias, the comparator, the ladder and the dump level were changed.
+The figures come from the whole CI run of 19:42 on 2026-12-23 (commit 347260c), each the worst over the corners and mismatch samples its row names, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). The unit array is the extracted layout in every run that holds it, and every other block is the schematic. The model rows come from the Verilog-A model, fitted to block runs of the same corner and sample in that run, except the row of 64 mismatch samples, which comes from a ``make records`` run at 03:53 on 2026-12-22 on the circuits of that day, before the cascode bias, the comparator, the ladder and the dump level were changed.
 
 .. list-table::
    :header-rows: 1

@@ -12,4 +12,4 @@ Two changes to the gate-line driver were run on the analog core alone in normal 
 
 Neither removes the overshoot, because the gate line still runs ahead while VCAS rises, and the reference drain still falls to VSS when it overshoots, so the undershoot remains. A cure in the circuit would bring VCAS up before the trimmed mirror, which was not attempted. The circuit is left as it is.
 
-The datasheet now requires TRIM to stay low for 25 us after VDD has reached 1.7 V, above the 20.2 us that the output takes at ff, and the production procedure holds TRIM low for 25 us, the last two clock periods of it clocked, before it raises TRIM. The trim_powerup bench runs the production procedure on the whole macro after the 1 us ramp and raises TRIM 25.05 to 25.18 us after VDD reaches 1.7 V (rows powerup_trim_error and powerup_cell_spread). In the signoff sim run of 17:36 on 2026-12-23 every sample at tt, ss and ff trimmed with TRIM_ERR low and a cell spread of 0.047 to 0.086 LSB, and the whole CI run of 18:37 that day gave the same spreads. The datasheet's Integration section gives the output's settling after power-up and its peak.
+The datasheet now requires TRIM to stay low for 25 us after VDD has reached 1.7 V, above the 20.2 us that the output takes at ff, and the production procedure holds TRIM low for 25 us, the last two clock periods of it clocked, before it raises TRIM. The trim_powerup bench runs the production procedure on the whole macro after the 1 us ramp and raises TRIM 25.05 to 25.18 us after VDD reaches 1.7 V (rows powerup_trim_error and powerup_cell_spread). In the signoff sim run of 17:36 on 2026-12-23 every sample at tt, ss and ff trimmed with TRIM_ERR low and a cell spread of 0.047 to 0.086 LSB, and the whole CI runs of 18:37 and 19:42 that day gave the same spreads. The datasheet's Integration section gives the output's settling after power-up and its peak.

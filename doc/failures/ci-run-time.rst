@@ -112,3 +112,11 @@ That is not the 10,000 s aimed at, and on two cores the CPU alone would need abo
 - The trim sequence's transient is about 80 accepted timepoints a microsecond, most of them in the 10 ns after each clock edge, where the kit's clock gate and buffers, the switch drivers and the latch switch one after another. Fewer points there would need fewer or slower edges in the circuit.
 - The DC runs cost more than before the comparator and the ladder were changed: a DC search of tt sample 2 run outside signoff took 11,526 Newton iterations and 155 s against 8,702 and 119 s on the netlists of commit fad3f80, with 26 fallbacks to gmin stepping in its 65 moves against 23, each about 380 iterations against 290. Those fallbacks hold 86 % of its iterations, and why a trim or steering move fails its warm Newton step is still not known.
 - The function bench's 210 us code walk holds its 50 ns step, because 1 us moved its fuse reading at tt from 0.0083 to 0.0518 LSB, and the settle bench holds its 5 ns step, because 50 ns with the waveform read on a 5 ns grid moved its settling time at ff from 0.193 to 0.130 us.
+
+Seventh round: the trim after power-up
+--------------------------------------
+
+The trim_powerup bench runs the production procedure on the whole macro from a supply ramp at tt, ss and ff with two mismatch samples each, because signoff draws mismatch in two samples at the least. Its six runs took 5,339 s of CPU in the whole run of 19:42 on 2026-12-23 (host-speed 7.5 s), and the 25 us that the procedure now waits with TRIM low added about 5 % to each trim sequence, so that run took 21,027 s in all.
+
+Running trim_sequence itself from the ramp, with the rows of trim_powerup reading its figures, would save those six runs, and was not done. In the whole run of 18:37 the two benches trimmed each sample to the same gain code, but the words of the power-up trim sat one code apart in some cells. At tt sample 1 eight cells of the power-up word lay one code above the DC search of that sample, where the trim from an operating point differed in one field, so that bench would have moved the listed miss sequence_word from 4 to 8 fields. Running the power-up rows on nominal devices would halve their cost, but would judge the cell spread without mismatch.
+

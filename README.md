@@ -57,7 +57,7 @@ The trim logic (`rtl/kautrim_ctrl.sv`) is verified in Icarus around a behavioura
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 617fba7, started at 18:37 on 2026-12-23 in a fresh clone with an empty HOME, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It exited 0. `signoff/kautrim_array.toml` ended SIGNOFF PASS, and the macro's configuration SIGNOFF OPEN, with 44 of its 46 spec items passed, the two pending rows missed as listed, and its three planted faults caught. The array is the extracted layout and every other block the schematic. Each figure is the worst over the corners and samples its row names.
+The figures come from the whole `.ci/run` of commit 347260c, started at 19:42 on 2026-12-23 in a fresh clone with an empty HOME, at tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistance and capacitance high) and ff (1.95 V, 125 C, low). It exited 0. `signoff/kautrim_array.toml` ended SIGNOFF PASS, and the macro's configuration SIGNOFF OPEN, with 44 of its 46 spec items passed, the two pending rows missed as listed, and its three planted faults caught. The array is the extracted layout and every other block the schematic. Each figure is the worst over the corners and samples its row names.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -85,19 +85,19 @@ The misses stand in [signoff/pending](signoff/pending) with their reasons. gain_
 
 ## Run time
 
-The run above printed 8 cores, 23 GB, a host-speed figure of 10.1 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 3,359 s of wall time and 21,567 s of CPU, with a peak of 21.8 GB in use. The whole run of commit f00f8e7 at 04:23, before the trim after power-up was added, gave the same figures for every other row in 2,247 s and 14,149 s of CPU at a host-speed of 7.0 s. Both are above the 30 minutes and 10,000 s aimed at, and on two cores the CPU of the run above alone would need 180 minutes, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
+The run above printed 8 cores, 23 GB, a host-speed figure of 7.5 s (`tcl/host_speed.tcl`) and seven simulations at a time. It took 3,254 s of wall time and 21,027 s of CPU, with a peak of 21.7 GB in use. A run of commit 617fba7 at 18:37 (host-speed 10.1 s) gave the same spec figures in 3,359 s and 21,567 s of CPU, and the whole run of commit f00f8e7 at 04:23, before the trim after power-up was added, gave the same figures for every other row in 2,247 s and 14,149 s at a host-speed of 7.0 s. All are above the 30 minutes and 10,000 s aimed at, and on two cores the CPU of the run above alone would need 175 minutes, past CI's 120, so `ci_time` stays in the pending list. `.ci/run` prints the CPU of each bench from samples of its simulators every 5 s:
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| trim_sequence | 6 | 961 to 1,063 s | 6,079 s |
-| trim_powerup | 6 | 766 to 1,006 s | 5,357 s |
-| trim_temp | 16 | 100 to 216 s | 2,448 s |
-| trim_inl | 16 | 95 to 154 s | 2,062 s |
-| function | 3 | 401 to 416 s | 1,219 s |
-| model_agree | 6 | 54 to 132 s | 565 s |
-| settle | 3 | 150 to 181 s | 490 s |
-| planted faults, 3 in the macro's configuration and 1 in the array's | 4 | | 616 s |
-| every other bench and the array's configuration | | 201 s or less | 1,716 s |
+| trim_sequence | 6 | 944 to 1,050 s | 5,961 s |
+| trim_powerup | 6 | 785 to 1,007 s | 5,339 s |
+| trim_temp | 16 | 88 to 210 s | 2,348 s |
+| trim_inl | 16 | 84 to 143 s | 1,907 s |
+| function | 3 | 388 to 407 s | 1,192 s |
+| model_agree | 6 | 53 to 127 s | 559 s |
+| settle | 3 | 148 to 165 s | 477 s |
+| planted faults, 3 in the macro's configuration and 1 in the array's | 4 | | 554 s |
+| every other bench and the array's configuration | | 186 s or less | 1,709 s |
 
 ## Use
 
